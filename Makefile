@@ -1,0 +1,30 @@
+# Himara: 4-bit 100 MS/s flash ADC macro on IHP SG13G2.
+#   make        builds every netlist and the controller's co-simulation image, then runs the
+#               staircase at the typical corner and prints its codes
+#   make check  runs the unit tests and `signoff run` on each configuration in signoff/
+
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+export PDK  := ihp-sg13g2
+PYTHON     ?= python3
+XSCHEM_RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# xschem keeps a folder under HOME; CI may run with an empty one
+XHOME      := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+
+CELLS      := himara_th himara_ladder himara_trimdac himara_slice himara_phases
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+SYMBOLS    := $(wildcard xschem/*.sym)
+
+.PHONY: all netlists rtl staircase check unit signoff clean
+all: netlists rtl staircase
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(SYMBOLS) $(wildcard xschem/*.sch)
+	@mkdir -p build/xschem $(XHOME)/.xschem
+	cd xschem && HOME=$(XHOME) xschem --rcfile $(XSCHEM_RC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem -N $*.spice $*.sch
+	@test -s $@ && ! grep -qi 'not found\|error' $@ || { echo "xschem failed on $<"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
