@@ -15,8 +15,10 @@ CELLS      := himara_th himara_ladder himara_trimdac himara_slice himara_phases
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 SYMBOLS    := $(wildcard xschem/*.sym)
 
-.PHONY: all netlists rtl staircase check unit signoff clean
+.PHONY: all netlists staircase check unit signoff clean
 all: netlists rtl staircase
+
+include mk/rtl.mk
 
 netlists: $(NETLISTS)
 
@@ -24,7 +26,23 @@ build/xschem/%.spice: xschem/%.sch $(SYMBOLS) $(wildcard xschem/*.sch)
 	@mkdir -p build/xschem $(XHOME)/.xschem
 	cd xschem && HOME=$(XHOME) xschem --rcfile $(XSCHEM_RC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem -N $*.spice $*.sch
-	@test -s $@ && ! grep -qi 'not found\|error' $@ || { echo "xschem failed on $<"; rm -f $@; exit 1; }
+	@test -s $@ && ! grep -qi 'not found\|error\|missing' $@ || \
+	  { echo "xschem failed on $< (a symbol missing? plain capacitors are devices/capa.sym)"; \
+	    grep -i 'not found\|error\|missing' $@; rm -f $@; exit 1; }
+
+# the whole converter at the typical corner: trim, then the staircase; prints its codes
+staircase: netlists rtl
+	signoff sim signoff/himara.toml staircase --corner tt --at fclk=400e6
+
+# the unit tests of the project's measurement code, then the sign-off of each configuration
+check: netlists rtl unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: netlists rtl
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 clean:
 	rm -rf build

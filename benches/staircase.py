@@ -1,0 +1,131 @@
+"""Staircase bench: the whole converter on transistors with its controller.
+
+First the tester's trim routine picks TRIM[4:0] on this die at 27 C and 1.2 V (trim.py's search on
+the chain), then the core, with the controller under d_cosim, converts at the corner:
+  - 32 staircase levels (i + 0.5) x 12.5 mV, one a conversion, each step at the start of TRK;
+  - then conversions that jump between low, middle and high levels, which a stale capture or an
+    analog memory would get wrong by more than one code.
+DOUT is read at each DCLK rise and each code is assigned to the conversion whose sample it
+carries (sampled at 5.0 ns, read at 15.0 ns: the controller's stated latency).
+
+Prints: code_faults (codes 0..15 never seen + steps down on the staircase + jump conversions more
+than one code off), wrong_codes (conversions whose code is not the ideal one for their level),
+power_mw (mean power from VDDA and VDDD over the staircase, every transistor of the core),
+tap_err_mv (largest deviation of any ladder tap from its DC value from 5.0 to 7.5 ns of each
+conversion, with all 15 slices on one VH: DR-8).
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from himara import bench, measure                      # noqa: E402
+from himara import chain                                # noqa: E402
+
+JUMP_CODES = [15, 0, 15, 7, 0, 14, 1, 8]               # low, middle and high, both directions
+LSB = measure.LSB_V
+
+
+def conversion_starts(s, n):
+    """Source-clock times at which conversions 0..n-1 start. The controller releases reset on
+    the second rising edge after RSTN rises and starts conversion 0 at the third
+    (rtl/himara_ctrl.sv)."""
+    per = 1.0 / s.fclk
+    t_first = 1.0e-9
+    t_rstn = t_first + 1.5 * per                        # midway between two edges
+    t0 = t_first + 4 * per
+    tconv = 4 * per
+    return t_first, t_rstn, [t0 + i * tconv for i in range(n)], tconv
+
+
+def main():
+    s = bench.Setting()
+    trim = chain.trim(s)
+    print(f"trim_code = {trim.code}")
+
+    stair = measure.staircase_levels(32, LSB / 2)
+    jumps = [(c + 0.5) * LSB for c in JUMP_CODES]
+    levels = stair + jumps
+    n = len(levels)
+    t_first, t_rstn, starts, tconv = conversion_starts(s, n)
+    t_stop = starts[-1] + 1.9 * tconv
+    per = 1.0 / s.fclk
+
+    lines, vdd, vddd = bench.deck_head(s, f"staircase at {s.corner}", trim.code)
+    lines += bench.clock_lines(vddd, s.fclk, t_first)
+    lines += [f"VRSTN rstn_s 0 pwl({bench.pwl([(0, 0), (t_rstn, 0), (t_rstn + 0.1e-9, vddd)])})",
+              "RRSTN rstn_s rstn 50", "CRSTN rstn 0 10f",
+              f"VVIN vin_s 0 pwl({bench.pwl(bench.steps(levels, starts, levels[0]))})",
+              f"RVIN vin_s vin {bench.RS_OHM}",
+              bench.core_instance()]
+    lines += bench.controller_lines(vddd)
+    taps = " ".join(f"v(xcore.t{k})" for k in range(1, 16))
+    # reltol 1e-3 for this long run (the sign-off options' 1e-4 doubles its time): the codes rest
+    # on 6.25 mV margins, three orders of magnitude above that tolerance
+    lines += [".option reltol=1e-3", f".tran 100p {t_stop:.6e}",
+              ".control", "run",
+              f"meas tran ia avg i(vdda) from={starts[0]:.6e} to={starts[32]:.6e}",
+              f"meas tran id avg i(vddd) from={starts[0]:.6e} to={starts[32]:.6e}",
+              f"let power_mw = -(ia * {vdd} + id * {vddd}) * 1000",
+              "echo \"power_mw = $&power_mw\"",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata stair.txt v(dout3) v(dout2) v(dout1) v(dout0) v(dclk) v(trk_i) " + taps,
+              ".endc"]
+    log = bench.run_ngspice("\n".join(lines), s.dir / "staircase.sp")
+    power_mw = bench.measured(log, "power_mw")
+
+    names = ["dout3", "dout2", "dout1", "dout0", "dclk", "trk_i"] + [f"xcore.t{k}" for k in range(1, 16)]
+    d = measure.read_wrdata(s.dir / "stair.txt", names)
+    t = d["time"]
+    vth = vddd / 2
+
+    # conversions start where the controller's TRK rises; check they are where the VIN steps are
+    trk_edges, _ = measure.sample_at_edges(t, d["trk_i"], [], vth, "rise")
+    for i, ts in enumerate(starts):
+        near = [e for e in trk_edges if ts <= e < ts + 0.5 * per]
+        if len(near) != 1:
+            raise RuntimeError(f"conversion {i}: TRK does not rise within {0.5 * per:.2e} s of "
+                               f"its VIN step at {ts:.3e} s (TRK rises at {trk_edges[:4]})")
+
+    # DOUT read at DCLK's rise; conversion i's code is read at 15.0 ns of its time line (at
+    # 150 MS/s every interval scales: 6 clock periods)
+    edges, bits = measure.sample_at_edges(t, d["dclk"], [d[f"dout{b}"] for b in (3, 2, 1, 0)], vth, "rise")
+    codes = measure.bits_to_codes(bits)
+    by_conv = []
+    for i, ts in enumerate(starts):
+        want = ts + 6 * per
+        hit = [c for e, c in zip(edges, codes) if want <= e < want + 0.5 * per]
+        if len(hit) != 1:
+            raise RuntimeError(f"conversion {i}: {len(hit)} DCLK rises near {want:.3e} s")
+        by_conv.append(hit[0])
+
+    expected = [measure.expected_code(v) for v in levels]
+    stair_codes, jump_codes = by_conv[:32], by_conv[32:]
+    code_faults = (measure.code_faults(stair_codes)
+                   + measure.jump_faults(jump_codes, expected[32:]))
+    wrong = measure.wrong_codes(by_conv, expected)
+
+    # taps against their DC value (the operating point at t = 0, before the clock runs)
+    err = 0.0
+    for ts in starts:
+        win = (t >= ts + 0.5 * tconv) & (t <= ts + 0.75 * tconv)
+        if not np.any(win):
+            raise RuntimeError("no time points in a tap window")
+        for k in range(1, 16):
+            v = d[f"xcore.t{k}"]
+            err = max(err, float(np.max(np.abs(v[win] - v[0]))))
+
+    print("levels_mv: " + " ".join(f"{v * 1e3:.2f}" for v in levels))
+    print("codes: " + " ".join(str(c) for c in by_conv))
+    print("expected: " + " ".join(str(c) for c in expected))
+    print(f"code_faults = {code_faults}")
+    print(f"wrong_codes = {wrong}")
+    print(f"power_mw = {power_mw:.4f}")
+    print(f"tap_err_mv = {err * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

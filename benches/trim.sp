@@ -1,0 +1,87 @@
+* trim: the trim DAC and the ladder over all 32 trim codes (rows trim_span_down, trim_span_up, trim_step)
+*
+* What it holds: himara_trimdac driving himara_ladder, as in the core. IREF is drawn out of the pin by a
+* 10 uA sink with a 20 Mohm output resistance (a real current source); each TRIM pin is driven from a
+* source at {vddd} or 0 through 1 kohm. The taps feed only preamp gates in the core, and VBP only the
+* preamps' tail gates; neither draws DC current, so this DC bench loads them with nothing.
+* What it prints (FS = V(TOP) - V(VSSA) at each code, middle = (FS(0) + FS(31))/2, DR-5):
+*   span_down_pct  (middle - FS(0)) / middle, %
+*   span_up_pct    (FS(31) - middle) / middle, %
+*   step_max_pct   largest FS(c+1) - FS(c) over the 31 steps, as a share of the middle, %
+*   step_min_pct   smallest step (negative would be a non-monotonic DAC)
+*   fs_mid_mv, fs0_mv, fs31_mv, tap_dev_max_uv (largest |V(Tk) - k/16 V(TOP)| at code 16)
+*   mirror_vsd_mv, casc_vsd_mv: least VSD of the fixed branch's unit mirror and cascode over the codes
+*   (headroom, DR-5); idd_ua: current from VDDA at code 31; iref_pin_mv: the IREF pin's voltage
+* Run alone: signoff sim signoff/himara.toml trim --corner tt
+.param vddd=1.2 riref=20Meg
+
+* The steps are 1 % of 0.4 V: 4 mV. ngspice's default tolerance (reltol 1e-3, and 1e-4 in the
+* configuration) leaves tens of uV of noise in each operating point, about 1 % of a step, which
+* step_max_pct would read as a real step error. A DC sweep is cheap, so solve it tightly.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+VDDA vdda 0 {vdd}
+VSSA vssa 0 0
+
+* IREF: the bench draws 10 uA out of the pin (a current sink with a real output resistance)
+IIREF iref 0 10u
+RIREF iref 0 {riref}
+
+* The trim code is a swept voltage; each bit is that code's binary digit at {vddd}, through 1 kohm.
+VCODE code 0 0
+BT0 t0s 0 V = {vddd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))
+BT1 t1s 0 V = {vddd}*(floor((v(code)+0.5)/2) - 2*floor(floor((v(code)+0.5)/2)/2))
+BT2 t2s 0 V = {vddd}*(floor((v(code)+0.5)/4) - 2*floor(floor((v(code)+0.5)/4)/2))
+BT3 t3s 0 V = {vddd}*(floor((v(code)+0.5)/8) - 2*floor(floor((v(code)+0.5)/8)/2))
+BT4 t4s 0 V = {vddd}*(floor((v(code)+0.5)/16) - 2*floor(floor((v(code)+0.5)/16)/2))
+RT0 t0s trim0 1k
+RT1 t1s trim1 1k
+RT2 t2s trim2 1k
+RT3 t3s trim3 1k
+RT4 t4s trim4 1k
+
+XDAC vdda vssa iref trim4 trim3 trim2 trim1 trim0 top vbp himara_trimdac
+XLAD top t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vssa himara_ladder
+
+.control
+dc vcode 0 31 1
+let fs = v(top) - v(vssa)
+if length(fs) < 32
+  echo "Error: the trim sweep stopped before code 31"
+end
+let mid = (fs[0] + fs[31]) / 2
+let span_down_pct = (mid - fs[0]) / mid * 100
+let span_up_pct = (fs[31] - mid) / mid * 100
+let steps = (fs[1,31] - fs[0,30]) / mid * 100
+let step_max_pct = vecmax(steps)
+let step_min_pct = vecmin(steps)
+let fs_mid_mv = mid * 1000
+let fs0_mv = fs[0] * 1000
+let fs31_mv = fs[31] * 1000
+let mirror_vsd_mv = vecmin(v(vdda) - v(xdac.x86)) * 1000
+let casc_vsd_mv = vecmin(v(xdac.x86) - v(top)) * 1000
+let idd = -i(vdda)
+let idd_ua = idd[31] * 1e6
+let vir = v(iref)
+let iref_pin_mv = vir[16] * 1000
+let taps = vector(15)
+let taps[0] = v(t1)[16]
+let taps[1] = v(t2)[16]
+let taps[2] = v(t3)[16]
+let taps[3] = v(t4)[16]
+let taps[4] = v(t5)[16]
+let taps[5] = v(t6)[16]
+let taps[6] = v(t7)[16]
+let taps[7] = v(t8)[16]
+let taps[8] = v(t9)[16]
+let taps[9] = v(t10)[16]
+let taps[10] = v(t11)[16]
+let taps[11] = v(t12)[16]
+let taps[12] = v(t13)[16]
+let taps[13] = v(t14)[16]
+let taps[14] = v(t15)[16]
+let ideal = (vector(15) + 1) / 16 * fs[16]
+let tap_dev_max_uv = vecmax(abs(taps - ideal)) * 1e6
+print span_down_pct span_up_pct step_max_pct step_min_pct
+print fs_mid_mv fs0_mv fs31_mv tap_dev_max_uv mirror_vsd_mv casc_vsd_mv idd_ua iref_pin_mv
+.endc

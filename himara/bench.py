@@ -1,0 +1,153 @@
+"""What Himara's command benches share: the run's setting from signoff, the decks around the core,
+and one ngspice run.
+
+A command bench works in $SIGNOFF_DIR, includes $SIGNOFF_HEADER (models, corner, .temp, vdd) and
+$SIGNOFF_NETLIST (the leaf cells) in each deck it writes, and exits non-zero when a simulation
+fails. The decks here drive the macro's pins as the architecture's benches do: VIN through
+Rs = 100 ohm with 0.2 ns edges, CLK through a 50 ohm driver with 0.1 ns edges, 10 uA drawn out of
+IREF by a sink with 20 Mohm beside it, TRIM[4:0] from static levels through 1 kohm.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "himara_core.spice"
+COSIM = ROOT / "build" / "rtl" / "himara_ctrl_cosim.vvp"
+
+T_CONV = 10e-9          # one conversion at 100 MS/s
+RS_OHM = 100            # the source impedance of VIN
+EDGE_VIN = 0.2e-9
+EDGE_CLK = 0.1e-9
+EDGE_BRIDGE = 20e-12
+
+
+class Setting:
+    """The run's corner as signoff hands it over in the environment."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                               "SIGNOFF_VDDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER") if not env.get(k)]
+        if missing:
+            raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
+        self.dir = Path(env["SIGNOFF_DIR"])
+        self.header = Path(env["SIGNOFF_HEADER"])
+        self.netlist = Path(env["SIGNOFF_NETLIST"])
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.vddd = float(env["SIGNOFF_VDDD"])
+        self.temp = float(env["SIGNOFF_TEMP"])
+        self.corner = env["SIGNOFF_CORNER"]
+        # a row's `at = { fclk = ... }` arrives as a parameter; 400 MHz otherwise
+        self.fclk = float(env.get("SIGNOFF_FCLK") or 400e6)
+        for p in (self.header, self.netlist, CORE):
+            if not p.is_file():
+                raise FileNotFoundError(p)
+
+
+def trim_levels(code, v):
+    """TRIM4..TRIM0 levels (volts) for a trim code 0..31."""
+    if not 0 <= int(code) <= 31:
+        raise ValueError(f"trim code {code} outside 0..31")
+    return [v * ((int(code) >> b) & 1) for b in (4, 3, 2, 1, 0)]
+
+
+def pwl(points):
+    """A PWL source's value list from (time, value) pairs."""
+    return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+
+
+def steps(levels, t_starts, t0_level, edge=EDGE_VIN):
+    """PWL points of a stepped source: level i from t_starts[i] (edge of `edge`)."""
+    pts = [(0.0, t0_level)]
+    prev = t0_level
+    for lv, ts in zip(levels, t_starts):
+        pts += [(ts, prev), (ts + edge, lv)]
+        prev = lv
+    return pts
+
+
+def deck_head(s, title, trim_code, at_trim_conditions=False):
+    """Title, models and cells, the core, supplies, IREF and TRIM. With at_trim_conditions the
+    deck runs at 27 C and 1.2 V on the corner's process: the tester's trim conditions."""
+    lines = [f"* {title}", f".include {s.header}"]
+    vdd, vddd = s.vdd, s.vddd
+    if at_trim_conditions:
+        vdd = vddd = 1.2
+        lines += [".temp 27", ".option temp=27", f".param vdd={vdd}", f".param vddd={vddd}"]
+    lines += [f".include {s.netlist}", f".include {CORE}",
+              f"VDDA vdda 0 {vdd}", f"VDDD vddd 0 {vddd}",
+              "* 10 uA drawn out of IREF: a sink with a real output impedance",
+              "IIREF iref 0 10u", "RIREF iref 0 20meg"]
+    for name, lv in zip(("trim4", "trim3", "trim2", "trim1", "trim0"), trim_levels(trim_code, vdd)):
+        lines += [f"V{name} {name}_s 0 {lv}", f"R{name} {name}_s {name} 1k"]
+    return lines, vdd, vddd
+
+
+def core_instance():
+    q = " ".join(f"q{k}" for k in range(1, 16))
+    return (f"xcore vin iref trim4 trim3 trim2 trim1 trim0 clk clko trk_i rst_i lat_i eq_i {q} "
+            "vdda 0 vddd 0 himara_core")
+
+
+def controller_lines(vddd):
+    """The controller under d_cosim (Icarus), its clock from the core's input buffer (CLKO), its
+    phases into the core's drivers, its outputs and inputs through bridges with 20 ps edges.
+    d_cosim's vectors: the first node of a bracket is the most significant bit."""
+    if not COSIM.is_file():
+        raise FileNotFoundError(f"{COSIM}: run make rtl")
+    qs = " ".join(f"dq{k}" for k in range(15, 0, -1))
+    return [
+        f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM}\"] delay=10p",
+        f"actrl [dclk_in drstn {qs}] [dtrk drst dlat deq dd3 dd2 dd1 dd0 ddclk] ctrl",
+        f".model a2d adc_bridge(in_low={vddd / 2} in_high={vddd / 2} rise_delay=20p fall_delay=20p)",
+        f".model d2a dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=20p t_fall=20p)",
+        "aclk [clko] [dclk_in] a2d",
+        "arstn [rstn] [drstn] a2d",
+        "aq [" + " ".join(f"q{k}" for k in range(15, 0, -1)) + "] [" + qs + "] a2d",
+        "aph [dtrk drst dlat deq] [trk_i rst_i lat_i eq_i] d2a",
+        "aout [dd3 dd2 dd1 dd0 ddclk] [dout3 dout2 dout1 dout0 dclk] d2a",
+        "* the pins' wire and pad loads",
+        "cdout3 dout3 0 20f", "cdout2 dout2 0 20f", "cdout1 dout1 0 20f", "cdout0 dout0 0 20f",
+        "cdclk dclk 0 20f",
+    ]
+
+
+def clock_lines(vddd, fclk, t_first):
+    """CLK from a driver with 0.1 ns edges through 50 ohm, first rising edge at t_first."""
+    per = 1.0 / fclk
+    return [f"VCLK clk_s 0 pulse(0 {vddd} {t_first:.6e} {EDGE_CLK} {EDGE_CLK} "
+            f"{per / 2 - EDGE_CLK:.6e} {per:.6e})",
+            "RCLK clk_s clk 50"]
+
+
+_ERR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
+                  r"timestep too small|unable to open|no such command|undefined parameter",
+                  re.I | re.M)
+
+
+def run_ngspice(deck_text, path, timeout_s=1800):
+    """Write the deck, run ngspice -b on it in its folder; return the log. Raises on a non-zero
+    exit, an error line or a time-out: a simulation that fails is never read as a result."""
+    path = Path(path)
+    path.write_text(deck_text.rstrip() + "\n.end\n")
+    log = path.with_suffix(".log")
+    with open(log, "w") as f:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=f,
+                              stderr=subprocess.STDOUT, timeout=timeout_s)
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.splitlines() if _ERR.search(ln) and "failed!" not in ln]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {path} (exit {done.returncode}): "
+                           + "; ".join(bad[:3]))
+    return text
+
+
+def measured(text, name):
+    """A value printed by .control as `name = number` (echo or print): the last one."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not found:
+        raise RuntimeError(f"no value of {name} in the log")
+    return float(found[-1])

@@ -1,0 +1,194 @@
+"""Transition levels of Himara's slices: decks that decide in one conversion, and what the
+fullscale and levels benches read from their logs.
+
+One conversion a simulation. The phase sources start at 87.5 % of a conversion: TRK_I and RST_I
+low, LAT_I and EQ_I high, the state in which each conversion of a running converter begins (EQ
+shorts the preamplifier outputs, so no earlier decision is stored on Cc). The operating point is
+found in that state and conversion 0 starts 1.25 ns later; with a DC input its decision is the one
+every later conversion would give.
+
+Two decks:
+- the chain (himara_core, as in chain.py) with one DC level at VIN: the top transition;
+- the levels deck: the trim DAC and the ladder, 15 T/H, each fed by its own VIN source through
+  Rs = 100 ohm, and 15 slices, slice k on tap k and on T/H k's output. One himara_phases drives the
+  15 slices' RST, LAT and EQ and T/H 1, as in the core; each other T/H has its own himara_phases
+  for TRK and TRKB (one T/H a driver, as in the core; their RST, LAT and EQ outputs drive nothing).
+  The instances come in the core's order (T/H 1, DAC, ladder, drivers 1, slices 1 to 15), so a
+  mismatch sample draws the same devices there as in the chain (ngspice draws them in netlist
+  order); the other T/H and drivers follow.
+
+Conventions as in measure.py: volts, seconds; functions raise on input they cannot read.
+"""
+
+import math
+import re
+from pathlib import Path
+
+from himara import bench, measure
+
+N = measure.NTRANS              # 15 slices
+TOP_TRANSITION = 0.375          # ideal T15, volts
+LSB = measure.LSB_V             # 25 mV
+START = 0.125                   # conversion 0 starts at this share of a conversion
+READ = 0.95                     # Q is read at this share of conversion 0 (LAT high since 75 %)
+
+
+def phase_lines(vddd, tconv=bench.T_CONV):
+    """The controller's four lines as pulse sources with 20 ps edges, from the state at 87.5 % of a
+    conversion: conversion 0 starts at START x tconv. TRK 0-50 %, RST 0-25 %, LAT 75-100 %,
+    EQ 87.5-100 % of each conversion, as chain.phase_lines; CLK tied low through 50 ohm."""
+    e = bench.EDGE_BRIDGE
+    t0 = START * tconv
+
+    def pulse(name, first, second, width):
+        # first: the level at t = 0; `second` from t0 for `width` of a conversion
+        return (f"V{name} {name} 0 pulse({first} {second} {t0:.6e} {e} {e} "
+                f"{width * tconv - e:.6e} {tconv:.6e})")
+    return [pulse("trk_i", 0, vddd, 0.5), pulse("rst_i", 0, vddd, 0.25),
+            pulse("lat_i", vddd, 0, 0.75), pulse("eq_i", vddd, 0, 0.875),
+            "VCLK clk_s 0 0", "RCLK clk_s clk 50"]
+
+
+def read_time(tconv=bench.T_CONV):
+    """When Q is read: READ of conversion 0."""
+    return (START + READ) * tconv
+
+
+def tran_lines(names, tconv=bench.T_CONV, also_save=()):
+    """The transient up to the read time and one `name = value` line a node, read there. Only
+    these nodes and also_save are kept."""
+    t_read = read_time(tconv)
+    lines = [f".tran 100p {t_read + 0.01 * tconv:.6e}", ".control",
+             "save " + " ".join(list(names) + list(also_save)), "run"]
+    for n in names:
+        lines += [f"meas tran m_{n} find v({n}) at={t_read:.6e}", f"echo \"{n} = $&m_{n}\""]
+    return lines
+
+
+def read_decisions(text, names, vddd):
+    """Decisions (True = 1) of the nodes `names` printed as `name = volts` in a log: a node above
+    70 % of VDDD reads 1, below 30 % reads 0. A level between, or a missing or non-finite one,
+    raises: an undecided latch is no decision."""
+    if not math.isfinite(vddd) or vddd <= 0:
+        raise ValueError(f"VDDD must be positive, got {vddd}")
+    names = list(names)
+    if not names:
+        raise ValueError("no node names")
+    out = []
+    for n in names:
+        v = bench.measured(text, n)
+        if not math.isfinite(v):
+            raise ValueError(f"{n} = {v}")
+        if v > 0.7 * vddd:
+            out.append(True)
+        elif v < 0.3 * vddd:
+            out.append(False)
+        else:
+            raise ValueError(f"{n} = {v:.4f} V is neither 0 nor 1 at VDDD = {vddd} V")
+    return out
+
+
+_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+
+
+def analysis_temp(text):
+    """The temperature ngspice ran at, from its log's `Doing analysis at TEMP = ...` lines; raises
+    when there is none or when they differ."""
+    found = {float(x) for x in _TEMP.findall(text)}
+    if not found:
+        raise ValueError("the log names no analysis temperature")
+    if len(found) > 1:
+        raise ValueError(f"the log names several analysis temperatures: {sorted(found)}")
+    return found.pop()
+
+
+def check_temp(log_path, want):
+    """Raise unless the ngspice log at log_path ran at `want` degrees C (within 1 mK)."""
+    got = analysis_temp(Path(log_path).read_text(errors="replace"))
+    if abs(got - float(want)) > 1e-3:
+        raise RuntimeError(f"{log_path} ran at {got} C, not at {want} C")
+
+
+def fs_error_lsb(t15, ideal=TOP_TRANSITION, lsb=LSB):
+    """Full-scale error: the top transition less its ideal level, in LSB."""
+    t15 = float(t15)
+    if not math.isfinite(t15):
+        raise ValueError(f"T15 is not finite: {t15}")
+    return (t15 - ideal) / lsb
+
+
+def windows(half, lsb=LSB):
+    """Bisection windows of the 15 transitions: k x lsb +- half, k = 1..15; the lowest end is
+    clipped at 0 V (the converter's input range starts there)."""
+    if not (half > 0 and half < lsb * N):
+        raise ValueError(f"window half-width {half} V outside (0, {lsb * N})")
+    lo = [max(k * lsb - half, 0.0) for k in range(1, N + 1)]
+    hi = [k * lsb + half for k in range(1, N + 1)]
+    return lo, hi
+
+
+def mv_line(label, volts):
+    """One line `label: a b c ...` of values in mV with two decimals (no '=', so no figure)."""
+    vals = [float(v) for v in volts]
+    if not vals or not all(math.isfinite(v) for v in vals):
+        raise ValueError(f"{label}: no values or a non-finite one: {vals}")
+    return f"{label}: " + " ".join(f"{v * 1e3:.2f}" for v in vals)
+
+
+# ---- the chain, one conversion -------------------------------------------------------------------
+
+def chain_top_decision(s, vin, trim_code, tag, tconv=bench.T_CONV):
+    """Slice 15's decision (True = VH above its trip point) on the chain at the run's supply and
+    temperature, with the DC level vin at VIN through Rs, in one conversion."""
+    lines, vdd, vddd = bench.deck_head(s, f"chain, one conversion, {tag}", trim_code)
+    lines += phase_lines(vddd, tconv)
+    lines += [f"VVIN vin_s 0 {vin:.7f}", f"RVIN vin_s vin {bench.RS_OHM}", bench.core_instance()]
+    lines += tran_lines(["q15"], tconv) + [".endc"]
+    path = s.dir / f"top_{tag}.sp"
+    log = bench.run_ngspice("\n".join(lines), path)
+    check_temp(path.with_suffix(".log"), s.temp)
+    return read_decisions(log, ["q15"], vddd)[0]
+
+
+# ---- the levels deck -------------------------------------------------------------------------------
+
+def levels_deck(s, vins, trim_code, title, tconv=bench.T_CONV):
+    """The levels deck's text (see the module's docstring), VIN k at vins[k - 1] (volts, DC)."""
+    vins = [float(v) for v in vins]
+    if len(vins) != N or not all(math.isfinite(v) for v in vins):
+        raise ValueError(f"need {N} finite input levels, got {vins}")
+    lines, vdd, vddd = bench.deck_head(s, title, trim_code)
+    lines += phase_lines(vddd, tconv)
+    for k, v in enumerate(vins, 1):
+        lines += [f"VVIN{k} vin{k}_s 0 {v:.7f}", f"RVIN{k} vin{k}_s vin{k} {bench.RS_OHM}"]
+    taps = " ".join(f"t{k}" for k in range(N, 0, -1))
+    # the core's order first: T/H 1, DAC, ladder, drivers 1, slices 1..15
+    lines += ["xth1 vin1 vh1 trk1 trkb1 vdda 0 himara_th",
+              "xdac vdda 0 iref trim4 trim3 trim2 trim1 trim0 top vbp himara_trimdac",
+              f"xlad top {taps} 0 himara_ladder",
+              "xph1 clk clko1 trk_i rst_i lat_i eq_i trk1 trkb1 rst lat eq vddd 0 himara_phases"]
+    lines += [f"xs{k} vh{k} t{k} vbp rst eq lat q{k} qb{k} vdda 0 vddd 0 himara_slice"
+              for k in range(1, N + 1)]
+    for k in range(2, N + 1):
+        lines += [f"xth{k} vin{k} vh{k} trk{k} trkb{k} vdda 0 himara_th",
+                  f"xph{k} clk clko{k} trk_i rst_i lat_i eq_i trk{k} trkb{k} rst{k} lat{k} eq{k} "
+                  "vddd 0 himara_phases"]
+    return lines, vddd
+
+
+def slice_decisions(s, vins, trim_code, tag, tconv=bench.T_CONV):
+    """Decisions of slices 1..15 (True = above), each with its own DC input vins[k - 1], in one
+    conversion at the run's supply and temperature; also the taps' DC values (volts, at t = 0.6 ns,
+    before the first phase edge). Returns (decisions, taps)."""
+    lines, vddd = levels_deck(s, vins, trim_code, f"levels {tag}", tconv)
+    q = [f"q{k}" for k in range(1, N + 1)]
+    lines += tran_lines(q, tconv, also_save=[f"t{k}" for k in range(1, N + 1)])
+    t_tap = 0.5 * START * tconv
+    for k in range(1, N + 1):
+        lines += [f"meas tran m_tap{k} find v(t{k}) at={t_tap:.6e}", f"echo \"tap{k} = $&m_tap{k}\""]
+    lines += [".endc"]
+    path = s.dir / f"levels_{tag}.sp"
+    log = bench.run_ngspice("\n".join(lines), path)
+    check_temp(path.with_suffix(".log"), s.temp)
+    taps = [bench.measured(log, f"tap{k}") for k in range(1, N + 1)]
+    return read_decisions(log, q, vddd), taps

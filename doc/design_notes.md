@@ -1,0 +1,50 @@
+# Design notes
+
+Each design failure met while building Himara, with its cause and its fix. Figures name the run
+that made them; "scratch transient" means a hand-run ngspice deck at tt, 27 C, 1.2 V on the
+schematic netlists, not a sign-off bench.
+
+## Comparator slice
+
+1. **SHORT closed while the slice should amplify.** The first local delay chain had three
+   inversions from RST to the SHORT switch, so SHORT was RST inverted: in+ sat on the tap during
+   amplification and every decision was the slice's own offset. Cause: an odd number of
+   inverters. Fix: four inversions (RST, RSTB, a long-channel inverter, two more), so SHORT is RST
+   delayed. Seen in a scratch transient of one slice (SHORT high from 2.6 to 10 ns).
+
+2. **The SR latch made the StrongARM favour its previous decision.** The NAND SR latch loaded the
+   StrongARM's outputs directly; the NAND whose output switches adds Miller charge to the output
+   that falls, and which NAND switches depends on the state held. With the inputs at 1.2 V and
+   +-10 mV between them, the decision followed the previous state, not the input. Fix: an
+   inverter on each StrongARM output (equal loads in every state) and a NOR SR latch behind them.
+   After the fix the latch alone resolved +-0.3 mV at 1.1 and 1.2 V common mode (scratch
+   transient of himara_latch with ideal inputs).
+
+3. **Latch kickback decided small inputs by the tap's impedance.** When LAT rises, the
+   StrongARM's input pair forms its channels from the floating latch side of Cc: the latch-side
+   nodes drop by about 0.4 V, through Cc the preamp outputs drop by about 0.3 V, and through the
+   pair's Cgd both preamp inputs bounce. in+ reached VH through CONNECT (about 1.5 kohm) while in-
+   sat on the tap directly, so the two bounces differed and, for inputs under about 2 to 8 mV,
+   the slice decided by the tap's source impedance (it worked with a 1 kohm tap and failed with
+   250 ohm, scratch transients of one slice). Fix: in- reaches the tap through an always-on copy
+   of the CONNECT switch, so both inputs see the same switch resistance; with it one slice
+   resolved +-0.5 mV for tap impedances of 250 ohm to 3 kohm with tap decoupling, and +-2 mV
+   without (scratch transients).
+
+## Trim DAC and ladder
+
+4. **Preamp tail bias 10 to 16 % high.** The first NMOS mirror in the VBP branch ran in weak
+   inversion, where its copy error is large. Fix: 0.4/5 um devices (moderate inversion); the
+   80 uA tails then read within +-4 % over their drain range (scratch .op at tt, slow, fast).
+
+5. **Trim steps read with +-0.3 % noise.** At reltol 1e-4 each full-scale step of the trim
+   bench carried about 40 uV of solver tolerance, enough to move step_max toward the 1 % limit.
+   Fix: the trim bench sets reltol=1e-6, vntol=1e-9, abstol=1e-15 for its .op sweep.
+
+## Controller co-simulation
+
+6. **Every clock edge counted twice.** An adc_bridge with a band (in_low 0.5 V, in_high 0.7 V)
+   outputs an unknown inside the band, which reached Icarus as two rising edges; the controller
+   converted every 5 ns. Fix: in_low = in_high = VDDD/2.
+
+7. **Outputs 1 ns late.** d_cosim's default delay is 1 ns. Fix: delay = 10p on the model.
