@@ -1,16 +1,18 @@
 * himara th bench: track-and-hold with its 15 comparator slices on VH, phases through himara_phases
 *
 * Prints, as name = number:
-*   ron_max_ohm     largest on-resistance of the TG over VIN = 0 to 0.4 V: DC sweep with TRK high and
-*                   10 uA drawn out of VH, Ron = (V(VIN) - V(VH)) / 10 uA at 21 points
-*   hd2_dbc         second harmonic of V(VH) relative to its fundamental, VH tracking a 49 MHz sine of
-*                   0.2 V amplitude about 0.2 V through Rs = 100 ohm with TRK held high and the slices
-*                   connected (as from 2.6 to 5.0 ns of a conversion); rectangular-window FFT of 2048
-*                   points spanning exactly 2 periods, after 1 period of settling: bin 2 is the
-*                   fundamental, bin 4 the second harmonic
-*   pedestal_mv     largest |V(VH) - V(VIN)| 1.0 ns after TRK falls, over DC inputs 0, 0.1, 0.2, 0.3,
-*                   0.4 V: one conversion at 100 MS/s timing from reset at each level (the slices
-*                   connect onto VH at about 2.6 ns, TRK falls at 5.0 ns)
+*   ron_max_ohm     largest on-resistance of the TG over VIN = 0 to 0.4 V: DC sweep with TRK high
+*                   and 10 uA drawn out of VH, Ron = (V(VIN) - V(VH)) / 10 uA at 21 points
+*   ron_min_ohm     the least of the same 21 (for the Ron change over the window)
+*   hd2_dbc         second harmonic of V(VH) relative to its fundamental, VH tracking a 49 MHz sine
+*                   of 0.2 V amplitude about 0.2 V through Rs = 100 ohm with TRK held high and the
+*                   slices connected (as from 2.6 to 5.0 ns of a conversion); rectangular-window FFT
+*                   of 1024 points spanning exactly 1 period, after half a period of settling: bin 1
+*                   is the fundamental, bin 2 the second harmonic
+*   pedestal_mv     largest |V(VH) - V(VIN)| 2.0 ns after TRK falls (settled, and before LAT rises),
+*                   over DC inputs 0, 0.1, 0.2, 0.3, 0.4 V: one conversion at 100 MS/s timing from
+*                   reset at each level (the slices connect onto VH at about 2.6 ns, TRK falls at
+*                   5.0 ns)
 *   phases_power_uw mean power from VDDD into himara_phases over one conversion (clock buffer at
 *                   400 MHz, every phase driver and its slice loads), for the power budget
 * and, as text, the delays and edges of the phase drivers in the first conversion.
@@ -18,8 +20,8 @@
 * Instruments of the bench (no part of the IP): the input source with Rs = 100 ohm; the clock driver
 * (400 MHz, 0.1 ns edges, 50 ohm); the controller's four lines as pulse sources with 20 ps edges and
 * 50 ohm, standing for the d_cosim bridges; the ladder taps from 16 x 250 ohm on a 0.4 V source; VBP
-* from a PMOS diode (10/0.5 um, ng = 2, as in himara_trimdac) carrying 10 uA from a current sink with
-* 10 Mohm beside it.
+* from a PMOS diode (10/0.5 um, ng = 2) with its cap_cmim to VDDA, as in himara_trimdac, carrying
+* 10 uA from a current sink with 10 Mohm beside it.
 
 .param vdd=1.2 vddd=1.2
 .param ph=1 itest=0
@@ -44,8 +46,8 @@ RCLK clks clk 50
 CCLKO clko vssd 2f
 
 * controller lines (bridges: 20 ps edges). ph = 1: the conversion timing (TRK 0-5 ns, RST 0-2.5 ns,
-* LAT 7.5-10 ns, EQ 8.75-10 ns, 50% points); ph = 0: TRK held high, RST high until 2.5 ns and low from
-* then on (the slices start from their reset and stay connected to VH), LAT and EQ held low
+* LAT 7.5-10 ns, EQ 8.75-10 ns, 50% points); ph = 0: TRK held high, RST high until 2.5 ns and low
+* from then on (the slices start from their reset and stay connected to VH), LAT and EQ held low
 VTRK trks 0 pulse({vddd} {vddd-vddd*ph} 4.99n 20p 20p 4.98n 10n)
 VRST rsts 0 pulse({vddd} 0 2.49n 20p 20p {7.48n+(1-ph)} {10n+2*(1-ph)})
 VLAT lats 0 pulse(0 {vddd*ph} 7.49n 20p 20p 2.48n 10n)
@@ -78,6 +80,7 @@ RL1 t1 0 250
 
 * tail bias VBP
 XMB vbp vbp vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+XCB vdda vbp cap_cmim w=25.8e-6 l=25.8e-6 m=1
 IB vbp 0 10u
 RB vbp 0 10meg
 
@@ -113,28 +116,31 @@ reset
 dc VSRC 0 0.4 0.02
 let ron = (v(vin) - v(vh))/10u
 let ron_max = vecmax(ron)
+let ron_min = vecmin(ron)
 echo ron_max_ohm = $&ron_max
+echo ron_min_ohm = $&ron_min
 destroy all
 
 * ---- HD2: 49 MHz, 0.2 V amplitude about 0.2 V, TRK high, the slices connected from 2.6 ns on;
-* 2048 points over exactly 2 periods, from 1 period on
+* 1024 points over exactly 1 period, from half a period on (the slices' connection at 2.6 ns has
+* settled by then)
 alterparam itest=0
 reset
 alter VSRC sin = [ 0.2 0.2 49e6 ]
 let tper = 1/49e6
 let tst = tper/1024
-let t0 = tper
-let t1 = tper + 2047*tst
+let t0 = tper/2
+let t1 = t0 + 1023*tst
 tran $&tst $&t1 $&t0
 linearize v(vh)
 let npts = length(v(vh))
-if npts <> 2048
-  echo error: the HD2 record has $&npts points, not 2048
+if npts <> 1024
+  echo error: the HD2 record has $&npts points, not 1024
   quit 1
 end
 fft v(vh)
 let mag = mag(v(vh))
-let hd2_dbc = db(mag[4]/mag[2])
+let hd2_dbc = db(mag[2]/mag[1])
 echo hd2_dbc = $&hd2_dbc
 destroy all
 
@@ -148,12 +154,12 @@ while k < 5
   let vlev = k*0.1
   alter VSRC dc = $&vlev
   if k = 0
-    tran 10p 10.7n
+    tran 20p 10.7n
   else
-    tran 10p 6.5n
+    tran 20p 7.45n
   end
   meas tran tf when v(trk)=$&half fall=1
-  let tm = tf + 1n
+  let tm = tf + 2n
   meas tran vhm find v(vh) at=$&tm
   meas tran vim find v(vin) at=$&tm
   let pk = 1000*(vhm - vim)
@@ -175,17 +181,20 @@ while k < 5
     meas tran e_eq trig v(eq) val=$&lo rise=1 targ v(eq) val=$&hi rise=1
     meas tran d_clk trig v(clk) val=$&half rise=2 targ v(clko) val=$&half rise=2
     let skew = d_trkb - d_trk
-    echo phases: TRK fall delay $&d_trk s with edge $&e_trk s and TRKB rise delay $&d_trkb s with edge $&e_trkb s (skew $&skew s)
-    echo phases: RST fall delay $&d_rst s with edge $&e_rst s and LAT rise delay $&d_lat s with edge $&e_lat s
-    echo phases: EQ rise delay $&d_eq s with edge $&e_eq s and CLK to CLKO delay $&d_clk s
-    * power over one conversion, from 0.6 ns to 10.6 ns: each line falls and rises once, the clock four times
+    echo phases: TRK fall delay $&d_trk s with edge $&e_trk s
+    echo phases: TRKB rise delay $&d_trkb s with edge $&e_trkb s and skew $&skew s
+    echo phases: RST fall delay $&d_rst s with edge $&e_rst s
+    echo phases: LAT rise delay $&d_lat s with edge $&e_lat s
+    echo phases: EQ rise delay $&d_eq s with edge $&e_eq s
+    echo phases: CLK to CLKO delay $&d_clk s
+    * power over one conversion, 0.6 to 10.6 ns: each line falls and rises once, the clock 4 times
     meas tran ip avg i(VDDP) from=0.6n to=10.6n
     let pw = -ip*vd*1e6
+    echo phases_power_uw = $&pw
   end
   let k = k + 1
 end
 echo pedestal_mv = $&pmax
-echo phases_power_uw = $&pw
 .endc
 
 .end

@@ -48,3 +48,26 @@ schematic netlists, not a sign-off bench.
    converted every 5 ns. Fix: in_low = in_high = VDDD/2.
 
 7. **Outputs 1 ns late.** d_cosim's default delay is 1 ns. Fix: delay = 10p on the model.
+
+## Ladder and slices together (open)
+
+8. **Ladder taps disturbed far beyond the 0.5 mV budget (DR-8).** The staircase at tt (schematic,
+   `make staircase`, 400 MHz) printed tap_err_mv = 54.7 and 12 wrong codes (each the code above,
+   on a level 6.25 mV below a transition), while code_faults stayed 0. Scratch transients of the
+   chain with the taps and the ladder's currents probed (tt, DC inputs of 0.02, 0.131 and 0.38 V)
+   showed two parts:
+   - a kick when CONNECT moves in+ from the tap to VH: the pair's channel charge on the in- side
+     changes with the input and pulls each tap by up to 50 mV; with TOP fed by a current source
+     the ladder relaxes slowly (about 2 to 2.5 ns, its distributed RC with 15 gate loads), so
+     10 to 12 mV remain at 7.5 ns;
+   - a net, signal-dependent current of the 15 slices into the taps (the ladder's bottom current
+     read 85.8 uA at VIN = 0.02 V and 110.5 uA at 0.38 V against a DAC current of 98.4 uA), from
+     the charge that in+ carries between VH and the tap each conversion: a static error of the
+     taps that follows the input.
+   Tried in scratch decks, not adopted: a 10 pF or 3 pF capacitor from TOP to VSSA (settles the
+   kick within 1 mV by 7.5 ns, but the static part stays, 34 mV across the window at TOP with
+   3 pF); a 3 pF capacitor on the DAC's cascode gate (no change); a series 1 kohm between DAC and
+   TOP (no change); thinner DAC cascodes (no change); precharging in+ to VSSA before SHORT (the
+   static part stayed signal-dependent, 45 mV across the window at TOP). Not fixed yet: it needs
+   less charge at the preamp's inputs (a smaller pair) or a stiffer ladder, and it stays open in
+   the design review.
