@@ -19,7 +19,7 @@
 *
 * The sweeps: VIN from 0 to 0.42 V (the 0.4 V window plus margin), a DC operating point at each
 * step: 10 mV steps with RST low (amplification); 0, 0.21 and 0.42 V with RST high (storage, where
-* the open CONNECT switch keeps VIN off the preamplifier, so three points show that it does not move).
+* the open CONNECT switch keeps VIN off the preamplifier, so a few points suffice).
 * For every preamplifier's pair devices (XM1 on in+, XM2 on in-) and tail (XM0) it reads the
 * device's own vsat, which the kit's PSP model (OSDI) reports as Vds - Vdsat in the device's own
 * sign (|VSD| - |VDSsat| for these PMOS), Vdsat being the model's vdss (both listed by `show` on
@@ -40,6 +40,7 @@
 *   tail_ua_min, tail_ua_max: least and largest tail current over all preamplifiers and VIN, uA
 *   top_mv, t15_mv: the ladder's TOP and tap 15 (the highest common mode), mV
 * Run alone: signoff sim signoff/himara.toml headroom --corner slow   (and --corner tt)
+
 * LP and LN, the latch side of Cc, have no DC path while RST is low (the reset switches are open;
 * in the core they hold their charge from the last reset). At DC only the latch gates' leakage would
 * set them, and at slow the solver then fails on every amplification point. A shunt of 1e12 ohm from
@@ -114,7 +115,7 @@ end
 
 * storage (RST high as the deck stands)
 dc vvin 0 0.42 0.21
-if length(v(vin)) < 3
+if length(v(vin)) lt 3
   echo "Error: the storage sweep stopped before 0.42 V"
   quit 1
 end
@@ -122,7 +123,7 @@ set plot_store = $curplot
 * amplification
 alter vrst dc = 0
 dc vvin 0 0.42 0.01
-if length(v(vin)) < 43
+if length(v(vin)) lt 43
   echo "Error: the amplification sweep stopped before 0.42 V"
   quit 1
 end
@@ -152,60 +153,60 @@ foreach pl $plot_amp $plot_store
   let vinv = {$pl}.vin
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let itail = abs({$pl}.@n.x{$k}.xp.xm0.nsg13_lv_pmos[ids])
-    if vecmin(itail) < itmin
+    if vecmin(itail) lt itmin
       let itmin = vecmin(itail)
     end
-    if vecmax(itail) > itmax
+    if vecmax(itail) gt itmax
       let itmax = vecmax(itail)
     end
     * within one LSB of the tap (amplification)
-    let near = abs(vinv - {$pl}.t{$k}) <= 0.025
+    let near = abs(vinv - {$pl}.t{$k}) le 0.025
     foreach d 0 1 2
       let vs = {$pl}.@n.x{$k}.xp.xm{$d}.nsg13_lv_pmos[vsat]
       let id = abs({$pl}.@n.x{$k}.xp.xm{$d}.nsg13_lv_pmos[ids])
       * counted: the tail always; a pair device where it carries >= 10 % of half its tail's current
       if $d = 0
-        let counted = id >= 0
+        let counted = id ge 0
       else
-        let counted = id >= 0.1 * itail / 2
+        let counted = id ge 0.1 * itail / 2
       end
       * points not counted get a margin of 1 kV, so they never hold the minimum
       let m = vs * counted + big * (1 - counted)
       let mmin = vecmin(m)
       if si = 1
-        if mmin < amp_min
+        if mmin lt amp_min
           let amp_min = mmin
         end
         let mnear = vecmin(m * near + big * (1 - near))
-        if mnear < near_min
+        if mnear lt near_min
           let near_min = mnear
         end
       else
-        if mmin < store_min
+        if mmin lt store_min
           let store_min = mmin
         end
       end
       if $d = 0
-        if mmin < tail_min
+        if mmin lt tail_min
           let tail_min = mmin
         end
       else
-        if mmin < pair_min
+        if mmin lt pair_min
           let pair_min = mmin
         end
       end
-      if mmin < worst
+      if mmin lt worst
         let worst = mmin
         let wstate = si
         let wslice = $k
         let wdev = $d
-        let wvin = floor(vecmax((m <= mmin) * vinv) * 1000 + 0.5) / 1000
+        let wvin = floor(vecmax((m le mmin) * vinv) * 1000 + 0.5) / 1000
       end
     end
   end
 end
 
-if worst >= big
+if worst ge big
   echo "Error: no device was counted"
   quit 1
 end

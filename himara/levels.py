@@ -1,21 +1,22 @@
-"""Transition levels of Himara's slices: decks that decide in one conversion, and what the
-fullscale and levels benches read from their logs.
+"""Transition levels of Himara's slices: the levels deck, and what the fullscale and levels
+benches read from their logs.
 
-One conversion a simulation. The phase sources start at 87.5 % of a conversion: TRK_I and RST_I
-low, LAT_I and EQ_I high, the state in which each conversion of a running converter begins (EQ
-shorts the preamplifier outputs, so no earlier decision is stored on Cc). The operating point is
-found in that state and conversion 0 starts 1.25 ns later; with a DC input its decision is the one
-every later conversion would give.
+The levels deck: the trim DAC and the ladder as in the core, 15 T/H, each fed by its own VIN
+source through Rs = 100 ohm, and 15 slices, slice k on tap k and on T/H k's output. One
+himara_phases drives the 15 slices' RST, LAT and EQ and T/H 1, as in the core; each other T/H has
+its own himara_phases for TRK and TRKB (one T/H a driver, as in the core; their RST, LAT and EQ
+outputs drive nothing). The controller's four lines come from chain.phase_lines (pulse sources,
+20 ps edges). The instances come in the core's order (T/H 1, DAC, ladder, drivers 1, slices 1 to
+15), so a mismatch sample draws the same values for those devices as in the chain: ngspice draws
+them in netlist order, and the expanded listings of the two decks (seed 3, tt) agree device by
+device. The other T/H and drivers follow.
 
-Two decks:
-- the chain (himara_core, as in chain.py) with one DC level at VIN: the top transition;
-- the levels deck: the trim DAC and the ladder, 15 T/H, each fed by its own VIN source through
-  Rs = 100 ohm, and 15 slices, slice k on tap k and on T/H k's output. One himara_phases drives the
-  15 slices' RST, LAT and EQ and T/H 1, as in the core; each other T/H has its own himara_phases
-  for TRK and TRKB (one T/H a driver, as in the core; their RST, LAT and EQ outputs drive nothing).
-  The instances come in the core's order (T/H 1, DAC, ladder, drivers 1, slices 1 to 15), so a
-  mismatch sample draws the same devices there as in the chain (ngspice draws them in netlist
-  order); the other T/H and drivers follow.
+Two conversions a simulation, read at 95 % of the second, as in chain.decisions: the ladder's taps
+do not settle within a conversion (at tt the SHORT and CONNECT kicks lift TOP by 60 to 150 mV,
+decaying with about 2 ns), so the first conversion from the operating point starts from another
+ladder state than a running converter. On the chain at tt, code 15, a first conversion started
+in the state at 87.5 % of a conversion put T15 at 399.1 mV, two conversions at 387.2 mV; the
+second, third and fourth conversions of one run held slice 15's tap at 7.4 ns within 0.12 mV.
 
 Conventions as in measure.py: volts, seconds; functions raise on input they cannot read.
 """
@@ -24,45 +25,16 @@ import math
 import re
 from pathlib import Path
 
-from himara import bench, measure
+from himara import bench, chain, measure
 
 N = measure.NTRANS              # 15 slices
 TOP_TRANSITION = 0.375          # ideal T15, volts
 LSB = measure.LSB_V             # 25 mV
-START = 0.125                   # conversion 0 starts at this share of a conversion
-READ = 0.95                     # Q is read at this share of conversion 0 (LAT high since 75 %)
-
-
-def phase_lines(vddd, tconv=bench.T_CONV):
-    """The controller's four lines as pulse sources with 20 ps edges, from the state at 87.5 % of a
-    conversion: conversion 0 starts at START x tconv. TRK 0-50 %, RST 0-25 %, LAT 75-100 %,
-    EQ 87.5-100 % of each conversion, as chain.phase_lines; CLK tied low through 50 ohm."""
-    e = bench.EDGE_BRIDGE
-    t0 = START * tconv
-
-    def pulse(name, first, second, width):
-        # first: the level at t = 0; `second` from t0 for `width` of a conversion
-        return (f"V{name} {name} 0 pulse({first} {second} {t0:.6e} {e} {e} "
-                f"{width * tconv - e:.6e} {tconv:.6e})")
-    return [pulse("trk_i", 0, vddd, 0.5), pulse("rst_i", 0, vddd, 0.25),
-            pulse("lat_i", vddd, 0, 0.75), pulse("eq_i", vddd, 0, 0.875),
-            "VCLK clk_s 0 0", "RCLK clk_s clk 50"]
 
 
 def read_time(tconv=bench.T_CONV):
-    """When Q is read: READ of conversion 0."""
-    return (START + READ) * tconv
-
-
-def tran_lines(names, tconv=bench.T_CONV, also_save=()):
-    """The transient up to the read time and one `name = value` line a node, read there. Only
-    these nodes and also_save are kept."""
-    t_read = read_time(tconv)
-    lines = [f".tran 100p {t_read + 0.01 * tconv:.6e}", ".control",
-             "save " + " ".join(list(names) + list(also_save)), "run"]
-    for n in names:
-        lines += [f"meas tran m_{n} find v({n}) at={t_read:.6e}", f"echo \"{n} = $&m_{n}\""]
-    return lines
+    """When Q is read: at 95 % of the last of chain.N_CONV conversions."""
+    return (chain.N_CONV - 1 + 0.95) * tconv
 
 
 def read_decisions(text, names, vddd):
@@ -135,21 +107,6 @@ def mv_line(label, volts):
     return f"{label}: " + " ".join(f"{v * 1e3:.2f}" for v in vals)
 
 
-# ---- the chain, one conversion -------------------------------------------------------------------
-
-def chain_top_decision(s, vin, trim_code, tag, tconv=bench.T_CONV):
-    """Slice 15's decision (True = VH above its trip point) on the chain at the run's supply and
-    temperature, with the DC level vin at VIN through Rs, in one conversion."""
-    lines, vdd, vddd = bench.deck_head(s, f"chain, one conversion, {tag}", trim_code)
-    lines += phase_lines(vddd, tconv)
-    lines += [f"VVIN vin_s 0 {vin:.7f}", f"RVIN vin_s vin {bench.RS_OHM}", bench.core_instance()]
-    lines += tran_lines(["q15"], tconv) + [".endc"]
-    path = s.dir / f"top_{tag}.sp"
-    log = bench.run_ngspice("\n".join(lines), path)
-    check_temp(path.with_suffix(".log"), s.temp)
-    return read_decisions(log, ["q15"], vddd)[0]
-
-
 # ---- the levels deck -------------------------------------------------------------------------------
 
 def levels_deck(s, vins, trim_code, title, tconv=bench.T_CONV):
@@ -158,7 +115,7 @@ def levels_deck(s, vins, trim_code, title, tconv=bench.T_CONV):
     if len(vins) != N or not all(math.isfinite(v) for v in vins):
         raise ValueError(f"need {N} finite input levels, got {vins}")
     lines, vdd, vddd = bench.deck_head(s, title, trim_code)
-    lines += phase_lines(vddd, tconv)
+    lines += chain.phase_lines(vddd, tconv)
     for k, v in enumerate(vins, 1):
         lines += [f"VVIN{k} vin{k}_s 0 {v:.7f}", f"RVIN{k} vin{k}_s vin{k} {bench.RS_OHM}"]
     taps = " ".join(f"t{k}" for k in range(N, 0, -1))
@@ -177,18 +134,25 @@ def levels_deck(s, vins, trim_code, title, tconv=bench.T_CONV):
 
 
 def slice_decisions(s, vins, trim_code, tag, tconv=bench.T_CONV):
-    """Decisions of slices 1..15 (True = above), each with its own DC input vins[k - 1], in one
-    conversion at the run's supply and temperature; also the taps' DC values (volts, at t = 0.6 ns,
-    before the first phase edge). Returns (decisions, taps)."""
+    """Decisions of slices 1..15 (True = above), each with its own DC input vins[k - 1], read at
+    95 % of the second conversion at the run's supply and temperature. Also the taps' DC values
+    (the operating point) and their values at 74 % of the second conversion, just before LAT
+    rises, in volts. Returns (decisions, taps_dc, taps_before_lat)."""
     lines, vddd = levels_deck(s, vins, trim_code, f"levels {tag}", tconv)
     q = [f"q{k}" for k in range(1, N + 1)]
-    lines += tran_lines(q, tconv, also_save=[f"t{k}" for k in range(1, N + 1)])
-    t_tap = 0.5 * START * tconv
-    for k in range(1, N + 1):
-        lines += [f"meas tran m_tap{k} find v(t{k}) at={t_tap:.6e}", f"echo \"tap{k} = $&m_tap{k}\""]
+    t = [f"t{k}" for k in range(1, N + 1)]
+    t_read = read_time(tconv)
+    t_lat = (chain.N_CONV - 1 + 0.74) * tconv
+    lines += [f".tran 100p {chain.N_CONV * tconv:.6e}", ".control", "save " + " ".join(q + t), "run"]
+    for n in q:
+        lines += [f"meas tran m_{n} find v({n}) at={t_read:.6e}", f"echo \"{n} = $&m_{n}\""]
+    for n in t:
+        lines += [f"meas tran m_{n} find v({n}) at={t_lat:.6e}", f"echo \"lat_{n} = $&m_{n}\"",
+                  f"let dc_{n} = v({n})", f"let dc0_{n} = dc_{n}[0]", f"echo \"dc_{n} = $&dc0_{n}\""]
     lines += [".endc"]
     path = s.dir / f"levels_{tag}.sp"
     log = bench.run_ngspice("\n".join(lines), path)
     check_temp(path.with_suffix(".log"), s.temp)
-    taps = [bench.measured(log, f"tap{k}") for k in range(1, N + 1)]
-    return read_decisions(log, q, vddd), taps
+    taps_dc = [bench.measured(log, f"dc_{n}") for n in t]
+    taps_lat = [bench.measured(log, f"lat_{n}") for n in t]
+    return read_decisions(log, q, vddd), taps_dc, taps_lat

@@ -49,6 +49,36 @@ schematic netlists, not a sign-off bench.
 
 7. **Outputs 1 ns late.** d_cosim's default delay is 1 ns. Fix: delay = 10p on the model.
 
+## Track-and-hold and phase drivers
+
+9. **Pedestal of -6 to -11 mV at VIN = 0 with half-size dummies.** With a 100 ohm source the
+   source side is a higher impedance than the hold node at the edge's frequencies, so most of the
+   switch's channel charge lands on VH. Fix: the NMOS dummy is 0.67 x the switch (28.8/0.2 um
+   against 43.2/0.2 um); the th bench then printed pedestal_mv 2.33 (tt), 2.15 (slow), 3.04
+   (fast), against the 6 mV budget.
+
+10. **TRKB led TRK by 32 ps, then lagged with a slow edge.** Fix: a 1/2 um cross-coupled pair
+    ties the two paths together and the always-on TG of the TRKB path is 1.5/3 um; skew +11 ps
+    at slow, +4 ps at tt (th bench).
+
+11. **RST, LAT and EQ edges of 118 to 138 ps at slow.** Fix: larger final drivers (RST
+    3.5/8 then 12/28 um, LAT 6/14 then 22/52 um, EQ 2/5 then 7/16 um); 61 to 72 ps at slow.
+
+12. **The T/H's Ron change x C over budget once the real slices loaded VH.** The slices' 32/0.26
+    um input pairs bring VH to 1.79 pF (from the 49 MHz current through Rs); with a 36 um switch
+    Ron change x C was 137 ps against 130. Fix: the NMOS switch is 43.2 um wide: 114 ps at slow.
+
+13. **The th bench's operating point failed at slow with RST low:** the slices' latch-side nodes
+    then touch only capacitors. Fix: in the bench's held-track runs RST starts high and falls at
+    2.5 ns, as in a conversion.
+
+14. **The CONNECT kick settles slowly (open).** At slow and VIN = 0.4 V, VH moves by -39 mV when
+    the slices' CONNECT switches close and is still -3.5 mV at 4.95 ns (budget 0.5 mV by 5.0 ns);
+    the T/H's own time constant is about 0.33 ns, the slow tail is the 1/0.13 um CONNECT switch
+    into the preamp's gate. Wider CONNECT and dummy switches (2 um) were tried in a scratch
+    transient of one slice and made the slice's systematic offset worse (a +2 mV input read low
+    with a 1 kohm tap), so they stay at 1 um for now.
+
 ## Ladder and slices together (open)
 
 8. **Ladder taps disturbed far beyond the 0.5 mV budget (DR-8).** The staircase at tt (schematic,
