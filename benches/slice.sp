@@ -5,8 +5,9 @@
 * slices' front ends, one on each other tap; himara_ladder fed by himara_trimdac at code 16 (the
 * middle of the trim range), which also gives VBP to all 15 preamplifier tails; himara_phases drives
 * TRK and TRKB to the T/H and RST, LAT and EQ to X8.
-* Why stand-ins and not 14 more slices: with 15 complete slices a record like the one below (32
-* conversions) took 577 s of CPU at tt, against 110 s with the stand-ins. What the other slices do to VH and to
+* Why stand-ins and not 14 more slices: with 15 complete slices this record took 539 s of CPU at
+* tt, against 106 s with the stand-ins; in that comparison memory_mv agreed to 0.2 mV and both trip
+* points sat 1.0 mV lower with the stand-ins. What the other slices do to VH and to
 * the taps comes from their front end: the SHORT switch puts the preamplifier's in+ (and the charge
 * it held from VH) on its own tap at the start of each conversion, CONNECT moves it onto VH at
 * 2.6 ns, so each slice kicks both VH and the ladder. Each stand-in (slice_front, below) is that

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {himara_preamp: resistively loaded PMOS differential pair ahead of the output-offset-storage capacitors.
-Gain A = gm/Id x Id x R_L = about 16 x 40 uA x 5 kohm = 3.3 at tt (3.9 slow, 2.8 fast).
+Gain A = gm/Id x Id x R_L = about 16 x 40 uA x 4.75 kohm: 3.0 measured at tt (slice bench).
 OUTP rises when INP rises (OUTP is the drain of the INN device).} -400 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M0 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDA}
@@ -28,14 +28,15 @@ T {input pair 32/0.26 um at 40 uA each: gm/Id 16.5 (tt) to 18.4 (slow) in modera
 VSG 0.52 V at slow and -20 C leaves the tail 0.14 V at VIN = 0.42 V, VDDA = 1.08 V.
 Both devices in one n-well tied to the common source CS: no body effect (DR-2).
 Separate instances: each draws its own mismatch.} 160 -290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -80 -100 0 0 {name=R1 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -80 -100 0 0 {name=R1 w=1e-6 l=18e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -80 -130 0 1 {name=l13 lab=OUTN}
 C {lab_pin.sym} -80 -70 0 1 {name=l14 lab=VSSA}
-C {sg13g2_pr/rppd.sym} 120 -100 0 0 {name=R2 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 -100 0 0 {name=R2 w=1e-6 l=18e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 -130 0 1 {name=l15 lab=OUTP}
 C {lab_pin.sym} 120 -70 0 1 {name=l16 lab=VSSA}
-T {loads 5 kohm rppd (1/19 um): I x R_L = 0.2 V a side at balance, output CM 0.2 V;
-R_L x (Cc + drains) about 0.65 ns, so the stored offset settles well inside 2.5 ns} 180 -120 0 0 0.15 0.15 {}
+T {loads 4.75 kohm rppd (1/18 um): I x R_L = 0.19 V a side at balance, output CM 0.19 V;
+the pair device that takes the whole tail at VIN = 0 (slice 15) keeps its drain below its source
+less Vdsat at slow (1/19 um left it 2.5 mV short, headroom bench)} 180 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -10 0 1 {name=l17 lab=OUTN}
 C {lab_pin.sym} -20 20 0 0 {name=l18 lab=EQ}
