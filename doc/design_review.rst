@@ -111,10 +111,12 @@ Second reading of the plan
      - serious
      - The loop from LAT through the latches to the capture at 8.75 ns is never timed with the
        routed controller's delays.
-     - Not built yet: the flow will time LAT out to the Q capture as one path with the LAT-to-Q
-       delay measured on transistors at slow and fast, and move the capture to 10 ns if the
-       slack is negative.
-     - flow bench (pending).
+     - The capture moved to 10.0 ns (rising edge, as LAT falls; the SR latches hold Q until the
+       next LAT), so the loop has 2.5 ns: LAT to Q measured 0.89 to 1.01 ns at slow with 2 mV
+       (scratch transient of himara_latch at 0.80 V common mode), where 8.75 ns left about
+       1.1 ns. DOUT still changes at 12.5 ns. The flow is still to time LAT out to the capture
+       as one path with that delay.
+     - staircase at every corner (codes read at the stated latency); the flow (pending).
    * - R2-3
      - serious
      - A trim search that keeps the highest code still reading 15 leaves T15 0.5 to 1.5 steps low.

@@ -8,7 +8,8 @@
 //   trk   high 0    - 5.0 ns   falls at 5.0 ns: the sampling instant
 //   rst   high 0    - 2.5 ns   offset storage
 //   lat   high 7.5  - 10  ns   latches evaluate
-//   q     captured at 8.75 ns (falling edge)
+//   q     captured at 10.0 ns (rising edge, as LAT falls: the SR latches hold Q until the next
+//         LAT), through the majority gates
 //   eq    high 8.75 - 10  ns
 //   dout  changes at 12.5 ns (the next conversion's 2.5 ns)
 //   dclk  rises at 15.0 ns, falls at 20.0 ns: 2.5 ns setup, 7.5 ns hold on dout
@@ -16,11 +17,12 @@
 //
 // Structure: a posedge phase counter ph (0..3, the clock period within the conversion); posedge
 // flops for trk, rst, lat, dout and dclk, each loaded with its value for the period that starts
-// at that edge; negedge flops for the capture of q and for the rise of eq. The corrected
-// thermometer is registered at 10.0 ns (1.25 ns after the capture, through one majority gate) and
-// its ones count at 12.5 ns (a full period). So no path needs a multicycle exception: the
-// half-period paths between the two edges hold at most one majority gate or a load enable, and
-// the ones count has a full period. No dual-edge flop.
+// at that edge; a negedge flop for the rise of eq. The corrected thermometer is registered at
+// 10.0 ns straight from the pins through one majority gate, and its ones count at 12.5 ns (a
+// full period). Capturing at 10.0 ns rather than at 8.75 ns gives the latches 2.5 ns from LAT
+// (0.89 to 1.01 ns measured at slow with 2 mV, against 1.25 ns less the drivers' delay at 8.75):
+// the loop from LAT through the latches back to the capture is not timed by the flow alone.
+// No path needs a multicycle exception. No dual-edge flop.
 //
 // eq rises on a falling edge and falls on a rising edge, which no single-edge flop can do: it is
 // the AND of two flop outputs, eq_n (negedge, high 8.75 - 11.25 ns) and lat (posedge, high
@@ -79,8 +81,7 @@ module himara_ctrl (
   // its value for period ph + 1. lat is high in period 3 of a conversion only (never in reset),
   // so it also marks the edges at which a capture has just been taken.
   logic [1:0]  ph;
-  logic [15:1] qcap;    // q at 8.75 ns (negedge)
-  logic [15:1] corr;    // corrected thermometer, registered at 10.0 ns
+  logic [15:1] corr;    // corrected thermometer of q, registered at 10.0 ns
   logic        corr_v;  // corr holds a conversion's capture
   logic        vld;     // dout holds a conversion's code
 
@@ -100,8 +101,8 @@ module himara_ctrl (
       trk <= (ph == 2'd3) || (ph == 2'd0);    // high in periods 0, 1
       rst <= (ph == 2'd3);                    // high in period 0
       lat <= (ph == 2'd2);                    // high in period 3
-      if (lat) begin                          // 10.0 ns
-        corr   <= majority3(qcap);
+      if (lat) begin                          // 10.0 ns: the capture
+        corr   <= majority3(q);
         corr_v <= 1'b1;
       end
       if (ph == 2'd0 && corr_v) begin         // 12.5 ns
@@ -116,13 +117,8 @@ module himara_ctrl (
   logic eq_n;           // high 8.75 - 11.25 ns
 
   always_ff @(negedge clk or negedge rn) begin
-    if (!rn) begin
-      qcap <= '0;
-      eq_n <= 1'b0;
-    end else begin
-      eq_n <= lat;
-      if (lat) qcap <= q;                     // 8.75 ns
-    end
+    if (!rn) eq_n <= 1'b0;
+    else     eq_n <= lat;                     // 8.75 ns
   end
 
   assign eq = eq_n & lat;

@@ -6,7 +6,7 @@ S {}
 E {}
 T {himara_latch: NMOS-input StrongARM clocked by LAT (evaluates while LAT is high, resets to VDDD
 while it is low) and a NOR SR latch behind two inverters that holds the decision through reset. Q = 1 when INP > INN.
-Inputs sit near VDDD: the slice resets its coupling capacitors' latch side to VDDD.} -600 -760 0 0 0.25 0.25 {}
+Inputs sit near VLB (0.62 to 0.80 V), the slice's reset level for the latch side of its coupling capacitors.} -600 -760 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=LAT}
@@ -25,28 +25,30 @@ C {lab_pin.sym} 120 -120 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 120 -150 0 1 {name=l12 lab=VSSD}
 T {input pair 6/0.42 um, 2.5 um2 each: A_VT 3.9 mV um gives about 2.5 mV per pair, and L >= 0.3 um
 keeps the kit's unscaled 2 nm length sigma small (DR-1); raw sigma target 4.5 mV} 160 -190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -300 0 0 {name=M3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -300 0 0 {name=M3 l=0.35u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -330 0 1 {name=l13 lab=OUTN}
 C {lab_pin.sym} -120 -300 0 0 {name=l14 lab=OUTP}
 C {lab_pin.sym} -80 -270 0 1 {name=l15 lab=X1}
 C {lab_pin.sym} -80 -300 0 1 {name=l16 lab=VSSD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -300 0 0 {name=M4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -300 0 0 {name=M4 l=0.35u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 1 {name=l17 lab=OUTP}
 C {lab_pin.sym} 80 -300 0 0 {name=l18 lab=OUTN}
 C {lab_pin.sym} 120 -270 0 1 {name=l19 lab=X2}
 C {lab_pin.sym} 120 -300 0 1 {name=l20 lab=VSSD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -450 0 0 {name=M5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -450 0 0 {name=M5 l=0.35u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -480 0 1 {name=l21 lab=VDDD}
 C {lab_pin.sym} -120 -450 0 0 {name=l22 lab=OUTP}
 C {lab_pin.sym} -80 -420 0 1 {name=l23 lab=OUTN}
 C {lab_pin.sym} -80 -450 0 1 {name=l24 lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=M6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=M6 l=0.35u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -480 0 1 {name=l25 lab=VDDD}
 C {lab_pin.sym} 80 -450 0 0 {name=l26 lab=OUTN}
 C {lab_pin.sym} 120 -420 0 1 {name=l27 lab=OUTP}
 C {lab_pin.sym} 120 -450 0 1 {name=l28 lab=VDDD}
-T {cross-coupled pair, minimum length for regeneration speed (latch tau);
-their offset is divided by the input pair's gain during integration} 160 -380 0 0 0.15 0.15 {}
+T {cross-coupled pairs NMOS 3/0.35 um, PMOS 6/0.35 um: at 1.5/0.13 um their mismatch reached the input
+almost undivided (10 samples of the latch alone at 0.72 V: 6.2 mV sigma, against 4.5 mV at these sizes);
+the PMOS twice as wide restores the losing output: LAT to Q 0.50/0.62 ns at tt, 0.89/1.01 ns at slow
+(2 mV, both directions), inside the 2.5 ns to the capture at 10.0 ns} 160 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -450 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -480 0 1 {name=l29 lab=VDDD}
 C {lab_pin.sym} -320 -450 0 0 {name=l30 lab=LAT}

@@ -63,17 +63,36 @@ T {in- sits on the tap always, through an always-on copy of CONNECT: both preamp
 the same switch resistance when the latch's kickback, through Cc and the pair's Cgd, bounces them;
 without it a 0.5 mV input was decided by the tap's impedance, not by its sign} -250 10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -430 0 1 {name=l28 lab=VDDD}
+C {lab_pin.sym} 320 -430 0 1 {name=l28 lab=VLB}
 C {lab_pin.sym} 280 -400 0 0 {name=l29 lab=RSTB}
 C {lab_pin.sym} 320 -370 0 1 {name=l30 lab=LP}
 C {lab_pin.sym} 320 -400 0 1 {name=l31 lab=VDDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 1 {name=l32 lab=VDDD}
+C {lab_pin.sym} 420 -430 0 1 {name=l32 lab=VLB}
 C {lab_pin.sym} 380 -400 0 0 {name=l33 lab=RSTB}
 C {lab_pin.sym} 420 -370 0 1 {name=l34 lab=LN}
 C {lab_pin.sym} 420 -400 0 1 {name=l35 lab=VDDD}
-T {RST switches: latch side of Cc to VDDD (the NMOS-input StrongARM's best common mode);
-a matched pair, so their charge injection is common mode; the first switch to open} 460 -420 0 0 0.15 0.15 {}
+T {RST switches: latch side of Cc to VLB; a matched pair onto one node, so the reset leaves no
+difference and their charge injection is common mode; the first switch to open} 460 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=MB l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -630 0 1 {name=l150 lab=VDDA}
+C {lab_pin.sym} 680 -600 0 0 {name=l151 lab=VBP}
+C {lab_pin.sym} 720 -570 0 1 {name=l152 lab=VLB}
+C {lab_pin.sym} 720 -600 0 1 {name=l153 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -500 0 0 {name=MBD l=0.42u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 -530 0 1 {name=l154 lab=VLB}
+C {lab_pin.sym} 830 -500 0 0 {name=l155 lab=VLB}
+C {lab_pin.sym} 870 -470 0 1 {name=l156 lab=VSSD}
+C {lab_pin.sym} 870 -500 0 1 {name=l157 lab=VSSD}
+C {sg13g2_pr/cap_cmim.sym} 1000 -500 0 0 {name=CB model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -530 0 1 {name=l158 lab=VLB}
+C {lab_pin.sym} 1000 -470 0 1 {name=l159 lab=VSSD}
+T {VLB, the latch side's reset level: 10 uA from the tail bias VBP (a copy of the DAC's IREF diode)
+into an NMOS diode of the latch input's length (0.15/0.42 um): 0.70 V at tt, 0.80 slow, 0.62 fast,
+so the StrongARM's input pair starts about 0.25 V above its VT at every corner. Reset to VDDD
+(0.75 V above VT) made the pair's current-factor mismatch dominate: 10 mismatch samples of the latch
+alone read about 20 mV sigma at 1.2 V common mode against about 5 mV at 0.75 V.
+CB 0.2 pF holds VLB while 2 x Cc share charge with it at each reset} 700 -720 0 0 0.15 0.15 {}
 C {capa.sym} 700 -300 0 0 {name=CW1 value=2f m=1}
 C {lab_pin.sym} 700 -330 0 1 {name=l36 lab=LP}
 C {lab_pin.sym} 700 -270 0 1 {name=l37 lab=VSSD}

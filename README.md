@@ -23,7 +23,8 @@ trim DAC and a SystemVerilog controller complete it.
 
 One conversion is four periods of the 400 MHz clock: TRK 0 to 5.0 ns (the fall samples), RST 0 to
 2.5 ns (offset storage), release 2.5 to 5.0 ns (inside each slice: reset switches open, then SHORT,
-then CONNECT), LAT 7.5 to 10 ns, capture at 8.75 ns, EQ from 8.75 ns until SHORT has closed again,
+then CONNECT), LAT 7.5 to 10 ns, capture at 10.0 ns (the SR latches hold Q through LAT's fall), EQ
+from 8.75 ns until SHORT has closed again,
 DOUT at 12.5 ns and DCLK rising at 15.0 ns. Latency from the sampling instant to DOUT is 7.5 ns.
 
 ## Results
