@@ -12,11 +12,15 @@ them in netlist order, and the expanded listings of the two decks (seed 3, tt) a
 device. The other T/H and drivers follow.
 
 Two conversions a simulation, read at 95 % of the second, as in chain.decisions: the ladder's taps
-do not settle within a conversion (at tt the SHORT and CONNECT kicks lift TOP by 60 to 150 mV,
-decaying with about 2 ns), so the first conversion from the operating point starts from another
-ladder state than a running converter. On the chain at tt, code 15, a first conversion started
-in the state at 87.5 % of a conversion put T15 at 399.1 mV, two conversions at 387.2 mV; the
-second, third and fourth conversions of one run held slice 15's tap at 7.4 ns within 0.12 mV.
+do not settle within a conversion, so the first conversion from the operating point starts from
+another ladder state than a running converter. On the chain at tt, code 15, VIN 393 mV, TOP rose
+by 66 mV within 1 ns of RST closing the SHORT switches in a running conversion (151 mV in a first
+conversion started in the state at 87.5 % of a conversion) and decayed with a time constant of
+about 2 ns; T15 bisected with one conversion from that state was 399.1 mV, with two conversions
+(chain.decisions) 387.2 mV; the second, third and fourth conversions of one run held slice 15's
+tap at 7.4 ns within 0.12 mV. In the levels deck, where each slice's input sits near its own tap,
+the first conversion's taps were up to 9 mV off at 7.4 ns, the second's within 0.5 mV of their DC
+values.
 
 Conventions as in measure.py: volts, seconds; functions raise on input they cannot read.
 """
@@ -90,11 +94,11 @@ def fs_error_lsb(t15, ideal=TOP_TRANSITION, lsb=LSB):
 
 
 def windows(half, lsb=LSB):
-    """Bisection windows of the 15 transitions: k x lsb +- half, k = 1..15; the lowest end is
-    clipped at 0 V (the converter's input range starts there)."""
+    """Bisection windows of the 15 transitions: k x lsb +- half, k = 1..15 (slice 1's may reach
+    below 0 V: a transition is measured wherever it lies)."""
     if not (half > 0 and half < lsb * N):
         raise ValueError(f"window half-width {half} V outside (0, {lsb * N})")
-    lo = [max(k * lsb - half, 0.0) for k in range(1, N + 1)]
+    lo = [k * lsb - half for k in range(1, N + 1)]
     hi = [k * lsb + half for k in range(1, N + 1)]
     return lo, hi
 
@@ -107,7 +111,7 @@ def mv_line(label, volts):
     return f"{label}: " + " ".join(f"{v * 1e3:.2f}" for v in vals)
 
 
-# ---- the levels deck -------------------------------------------------------------------------------
+# ---- the levels deck ---------------------------------------------------------------------------
 
 def levels_deck(s, vins, trim_code, title, tconv=bench.T_CONV):
     """The levels deck's text (see the module's docstring), VIN k at vins[k - 1] (volts, DC)."""
@@ -143,12 +147,14 @@ def slice_decisions(s, vins, trim_code, tag, tconv=bench.T_CONV):
     t = [f"t{k}" for k in range(1, N + 1)]
     t_read = read_time(tconv)
     t_lat = (chain.N_CONV - 1 + 0.74) * tconv
-    lines += [f".tran 100p {chain.N_CONV * tconv:.6e}", ".control", "save " + " ".join(q + t), "run"]
+    lines += [f".tran 100p {chain.N_CONV * tconv:.6e}", ".control",
+              "save " + " ".join(q + t), "run"]
     for n in q:
         lines += [f"meas tran m_{n} find v({n}) at={t_read:.6e}", f"echo \"{n} = $&m_{n}\""]
     for n in t:
         lines += [f"meas tran m_{n} find v({n}) at={t_lat:.6e}", f"echo \"lat_{n} = $&m_{n}\"",
-                  f"let dc_{n} = v({n})", f"let dc0_{n} = dc_{n}[0]", f"echo \"dc_{n} = $&dc0_{n}\""]
+                  f"let dc_{n} = v({n})", f"let dc0_{n} = dc_{n}[0]",
+                  f"echo \"dc_{n} = $&dc0_{n}\""]
     lines += [".endc"]
     path = s.dir / f"levels_{tag}.sp"
     log = bench.run_ngspice("\n".join(lines), path)

@@ -79,6 +79,32 @@ schematic netlists, not a sign-off bench.
     transient of one slice and made the slice's systematic offset worse (a +2 mV input read low
     with a 1 kohm tap), so they stay at 1 um for now.
 
+15. **Offset sigma twice the limit: the latch's current-factor mismatch at full overdrive.** The
+    slice bench read vos_mv sigma 5.95 mV over 3 samples and 6.84 mV over 6 (tt, schematic,
+    `signoff sim signoff/himara.toml slice --corner tt --samples 6`), against 3 mV. Ten mismatch
+    samples of the latch alone, bisected with ideal inputs in a scratch bench, read about 20 mV
+    sigma at a 1.2 V input common mode: with the latch side of Cc reset to VDDD the input pair
+    runs 0.75 V above VT, where its current-factor mismatch dominates. Attempts, each recorded:
+    (a) cross-coupled pairs 2/0.35 and 4/0.35 um: 6.84 mV sigma (6 samples), no better;
+    (b) a 1 pF capacitor on the slice's tap in the bench: 8.99 mV, worse;
+    (c) the latch side reset to VLB, a bias inside each slice from VBP into an NMOS diode of the
+    latch input's length (0.70 V at tt, 0.80 slow, 0.62 fast), so the pair runs about 0.25 V above
+    VT at every corner: the latch alone fell to about 6 mV sigma and the slice to 3.30 mV
+    (6 samples); with cross-coupled pairs of 3/0.35 um (NMOS) and 6/0.35 um (PMOS) the latch
+    alone read about 4.5 mV. The lower common mode also shrinks the kickback (the latch side now
+    drops about 0.2 V at LAT instead of 0.4 V).
+
+16. **LAT to Q too slow for the capture at 8.75 ns once the latch was sized for offset.** With
+    the longer cross-coupled devices the losing output recovers later: 0.89/1.01 ns at slow, 2 mV
+    (scratch transient), against 1.25 ns less the drivers' 0.1 ns. Fix: the controller captures
+    at 10.0 ns, as LAT falls; the NOR SR latch holds Q until the next LAT, and DOUT still changes
+    at 12.5 ns.
+
+17. **A preamp device out of saturation at slow.** The headroom bench read sat_margin_mv -2.49 at
+    slow: slice 15 at VIN = 0 in amplification, where one pair device carries the whole 80 uA and
+    its drain (80 uA x 5 kohm, wcs) rises within Vdsat of its source. Fix: loads of 4.75 kohm
+    (1/18 um rppd); sat_margin_mv 18.66 at slow (headroom bench), gain 2.8 to 3.0 at tt.
+
 ## Ladder and slices together (open)
 
 8. **Ladder taps disturbed far beyond the 0.5 mV budget (DR-8).** The staircase at tt (schematic,
