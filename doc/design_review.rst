@@ -24,9 +24,11 @@ First review
      - A small preamplifier (4/0.26 um at 30 uA, gain about 2.6) refers an 8 mV latch offset to
        3.5 to 4.5 mV at the input: offset sigma and DNL fail.
      - Preamp pair 32/0.26 um at 40 uA a side (gm/Id 16.5 at tt, 18.4 at slow, from a .op sweep of
-       the device), rppd loads of 5 kohm: gain about 3.3. Latch input pair 6/0.42 um (2.5 um2,
-       L >= 0.3 um). The pair is wider than the plan's 16/0.26 because the plan's size gave gm/Id
-       12.9 at tt.
+       the device; the plan's 16/0.26 gave 12.9), rppd loads of 4.75 kohm: gain 2.8 to 3.0 at tt
+       (slice bench). Latch input pair 6/0.42 um; cross-coupled pairs 3/0.35 and 6/0.35 um; the
+       latch side of Cc reset to VLB (about 0.25 V above VT) rather than VDDD, where the pair's
+       current-factor mismatch gave the latch alone about 20 mV sigma. Slice: 2.42 mV sigma over
+       6 samples at tt (`signoff sim ... slice --corner tt --samples 6`, schematic).
      - slice bench: vos_mv over 30 fixed-seed samples (offset_sigma), and the gain it measures;
        levels: dnl at every corner.
    * - DR-2
@@ -50,7 +52,10 @@ First review
      - The previous decision (+-0.5 V at the preamp outputs) is only partly erased within 2.5 ns
        of storage: a signed memory of 10 to 14 mV at the input.
      - EQ switch across the preamp outputs from capture until SHORT has closed in the next
-       conversion, generated inside each slice from EQ and its own copy of RST.
+       conversion, generated inside each slice from EQ and its own copy of RST. Not enough yet:
+       the slice bench reads memory_mv 5.5 to 6.4 mV at tt (6 samples) and 11.1 mV at slow
+       (one run without mismatch), from the taps' and VH's recovery and the preamp's 0.8 ns
+       output time constant; open.
      - slice bench: memory_mv (trip point after a previous decision of each sign); staircase:
        the jump conversions (a stale or remembered decision more than one code off counts in
        code_faults).
@@ -78,7 +83,10 @@ First review
      - minor
      - The tap kick was budgeted where it is common mode; the decision uses the tap from 5.0 to
        7.5 ns.
-     - Budget restated: tap within 0.5 mV of its DC value from 5.0 to 7.5 ns.
+     - Budget restated: tap within 0.5 mV of its DC value from 5.0 to 7.5 ns. Missed: the first
+       staircase at tt printed tap_err_mv 54.7, from the preamp pairs' input charge (see the
+       design notes, "Ladder and slices together"); fixes tried in scratch decks did not close
+       it; open.
      - staircase prints tap_err_mv.
    * - DR-9
      - minor
