@@ -39,12 +39,7 @@ HALVINGS = 8
 
 def main():
     s = bench.Setting()
-    trim = chain.trim(s)
-    trim_logs = sorted(s.dir.glob("chain_trim*.log"))
-    if not trim_logs:
-        raise RuntimeError(f"no trim deck's log in {s.dir}")
-    for log in trim_logs:
-        levels.check_temp(log, 27)
+    trim = levels.trim_at_27c(s)
 
     count = [0]
     taps_dc, taps_lat = [], []

@@ -77,7 +77,12 @@ First review
      - serious
      - The rows imply more simulation than CI's time allows.
      - Trim search and top-transition bisection on the chain (phase pulses in place of the
-       controller, one or two conversions a simulation); levels bisects all 15 slices at once.
+       controller, two conversions a simulation); levels bisects all 15 slices at once. Not met:
+       as built a staircase run takes about 20 CPU-minutes, a levels run about 20, a fullscale
+       run about 10 and a slice run about 2 (runs of `signoff sim` at tt, schematic); the whole
+       configuration is several CPU-hours, against 170 CPU-minutes. Open: the chain of the plan
+       (slice 15 complete, the other 14 front ends as VH's load), one trim search shared by a
+       die's runs, bisection inside one transient, and a shorter staircase.
      - CI log: each bench's run count and CPU time, in the README's results table.
    * - DR-8
      - minor

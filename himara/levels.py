@@ -85,6 +85,18 @@ def check_temp(log_path, want):
         raise RuntimeError(f"{log_path} ran at {got} C, not at {want} C")
 
 
+def trim_at_27c(s):
+    """The tester's trim routine on this die (chain.trim), with every one of its decks' logs
+    checked to have run at 27 C; returns its measure.TrimResult."""
+    trim = chain.trim(s)
+    trim_logs = sorted(Path(s.dir).glob("chain_trim*.log"))
+    if not trim_logs:
+        raise RuntimeError(f"no trim deck's log in {s.dir}")
+    for log in trim_logs:
+        check_temp(log, 27)
+    return trim
+
+
 def fs_error_lsb(t15, ideal=TOP_TRANSITION, lsb=LSB):
     """Full-scale error: the top transition less its ideal level, in LSB."""
     t15 = float(t15)

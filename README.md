@@ -29,7 +29,44 @@ DOUT at 12.5 ns and DCLK rising at 15.0 ns. Latency from the sampling instant to
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (xschem netlists of the leaf cells with estimated wire
+loads; no layout is drawn yet), from one `bash .ci/run` in a clean clone of commit 2390d16 on
+2026-12-20 (8 cores), unless the row names another run; the commits after it change documents,
+signoff/pending and one shared function of the fullscale and levels benches. "open" rows stand in signoff/pending
+with their reasons; doc/design_notes.md says what was tried.
+
+| row (limit) | figure | corner | result | state |
+|---|---|---|---|---|
+| function_tt (0 codes) | staircase.code_faults | tt | 0 | met |
+| function (0 codes) | staircase.code_faults | tt, fast / slow | 0, 0 / no operating point at -20 C | open |
+| power (<= 2.6 mW) | staircase.power_mw | tt | 2.30 mW (VDDA and VDDD, every transistor of the core) | met |
+| code_150msps (stretch, 0) | staircase.wrong_codes | slow, 600 MHz | no operating point at -20 C | stretch |
+| offset_sigma (<= 3 mV) | slice.vos_mv, sigma of 30 samples | tt | 2.07 mV (mean -5.35 mV) | met |
+| preamp_saturation (>= 0) | headroom.sat_margin_mv | slow | 18.7 mV | met |
+| dnl (<= 0.5 LSB, 6 samples) | levels.dnl_lsb | tt / fast / slow | 0.16 to 0.29 / 0.23 to 0.37 (0.03 without mismatch) / no operating point | open |
+| inl (<= 0.5 LSB, 6 samples) | levels.inl_lsb | tt / fast / slow | 0.14 to 0.30 / 0.16 to 0.32 (0.08 without mismatch) / no operating point | open |
+| full_scale (+-0.5 LSB) | fullscale.fs_error_lsb | tt and fast: 5 of 8 points / the rest, slow | +0.0125 to +0.0625 / no operating point at -20 C (tt both supplies, fast 1.08 V) and at slow | open |
+| trim_span_down (>= 15 %) | trim.span_down_pct | tt, slow, fast | 15.27, 15.27, 15.27 % | met |
+| trim_span_up (>= 15 %) | trim.span_up_pct | tt, slow, fast | 15.27, 15.27, 15.27 % | met |
+| trim_step (<= 1 %) | trim.step_max_pct | tt, slow, fast | 0.985, 0.985, 0.985 % | met |
+| sndr, sndr_stretch, model_agreement | levels (model) | all | the model is not built | open |
+| logic_bench, logic_reset, flow_* | rtl, flow | - | not built | open |
+
+Figures without a row, from the same run: the staircase read wrong_codes 12 at tt and 9 at fast
+(each one code high, on a level 6.25 mV below a transition) and tap_err_mv 53.1 at tt and 46.4
+at fast (the ladder disturbance of DR-8, open); the trim routine chose code 12 at tt and 20 to 23
+at fast; the slice bench read memory_mv 5.5 to 6.6 mV (tt, 30 samples), gain 2.8 to 3.0 and an
+input-referred noise estimate from .noise of about 0.41 mV rms. The th bench (run by `signoff sim
+... th`, before the slice's last change) read ron_max_ohm 40.7 / 83.0 / 32.0, hd2_dbc -57.8 /
+-44.9 / -59.5 and pedestal_mv 2.33 / 2.15 / 3.04 at tt / slow / fast.
+
+Run time: the whole `bash .ci/run` took about 82 minutes, on a machine that other simulations
+shared for its first 40 minutes. Wall time of each bench's runs in that
+run (one ngspice thread a run, eight runs at a time): staircase 4 runs, 62 min in all (two ran to
+the end, about 30 min each; the slow ones stopped at the operating point); slice 30 runs, 109 min;
+levels 21 runs, 250 min; fullscale 12 runs, 55 min (most stopped at the operating point); trim,
+headroom and th under a minute each. DR-7's budget of about 25 minutes on 8 cores is not met.
+
 
 ## Building and testing
 

@@ -127,3 +127,30 @@ schematic netlists, not a sign-off bench.
    static part stayed signal-dependent, 45 mV across the window at TOP). Not fixed yet: it needs
    less charge at the preamp's inputs (a smaller pair) or a stiffer ladder, and it stays open in
    the design review.
+
+## The slow corner and the chain benches (open)
+
+18. **No operating point at slow with the latch side reset to VLB.** While RST is low the latch
+    side of Cc touches only capacitors; with the reset level at VLB (0.80 V at slow) the PMOS reset
+    switches, their bulk at VDDD, conduct weakly at -20 C: on the chain at 1.08 V, -20 C, LP and LN
+    stayed 160 to 200 mV apart at the end of RST, and ngspice found no operating point (gmin
+    stepping, source stepping and the transient operating point failed). The staircase, fullscale
+    and levels benches stop with an error at slow. Not fixed yet: the planned fix is the
+    controller holding RST high during reset (the comparators idle in offset storage), the chain's
+    phase sources starting with RST high, and reset switches with their bulk on VLB and wider.
+
+19. **The levels deck does not reproduce the converter's levels while the taps are kicked.** With
+    one slice per T/H, each slice's input sits near its own tap, so the SHORT switches dump little
+    charge into the ladder; in the converter all 15 in+ come from one VH. At tt and the same trim
+    code the levels deck put T15 at 357.2 mV and the chain at 375.9 mV. Cause: the ladder
+    disturbance of note 8. Its DNL and INL stand for the slices on a quiet ladder until that is
+    fixed.
+
+20. **reltol 1e-3 moved a decision.** On the chain, reltol 1e-3 moved VH by 0.9 mV and flipped a
+    decision near its trip point, so the bisecting benches (slice, fullscale, levels, the trim
+    routine) keep the configuration's 1e-4; only the staircase, whose levels sit 6.25 mV from
+    every transition, runs at 1e-3.
+
+21. **A bisection with decisions that ignored the input** printed DNL 1.0 from a levels run whose
+    slices read the same whatever the input (an operating point found by gmin stepping with
+    `rshunt`, which left the slices stuck). `rshunt` was taken out.
