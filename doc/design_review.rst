@@ -1,8 +1,8 @@
 Himara design review
 ====================
 
-The plan was reviewed before design by reviewers who had no part in it, working from the
-specification and the plan by reading and hand calculation; a second reading of the plan followed.
+The plan was read against the specification before design, by hand calculation and with no
+simulation; a second reading of the plan followed.
 Each finding below keeps its failing case, its severity, the fix taken (or the reason for none) and
 the test or run that covers it. "Covered" names a bench of signoff/himara.toml; where the cover is
 not built yet the row says so, and the part stands in signoff/pending.
