@@ -73,6 +73,7 @@ RT1 t1s trim1 1k
 RT0 t0s trim0 1k
 
 XDAC vdda vssa iref trim4 trim3 trim2 trim1 trim0 top vbp himara_trimdac
+XVLB vbp vlb vdda vssd himara_vlb
 XLAD top t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vssa himara_ladder
 
 * VIN through the source impedance of every bench
@@ -87,21 +88,21 @@ VLOW lows 0 0
 RLOW lows low 1k
 
 * The 15 slices; ports VH TAP VBP RST EQ LAT Q QB VDDA VSSA VDDD VSSD
-X1 vin t1 vbp rst low low q1 qb1 vdda vssa vddd vssd himara_slice
-X2 vin t2 vbp rst low low q2 qb2 vdda vssa vddd vssd himara_slice
-X3 vin t3 vbp rst low low q3 qb3 vdda vssa vddd vssd himara_slice
-X4 vin t4 vbp rst low low q4 qb4 vdda vssa vddd vssd himara_slice
-X5 vin t5 vbp rst low low q5 qb5 vdda vssa vddd vssd himara_slice
-X6 vin t6 vbp rst low low q6 qb6 vdda vssa vddd vssd himara_slice
-X7 vin t7 vbp rst low low q7 qb7 vdda vssa vddd vssd himara_slice
-X8 vin t8 vbp rst low low q8 qb8 vdda vssa vddd vssd himara_slice
-X9 vin t9 vbp rst low low q9 qb9 vdda vssa vddd vssd himara_slice
-X10 vin t10 vbp rst low low q10 qb10 vdda vssa vddd vssd himara_slice
-X11 vin t11 vbp rst low low q11 qb11 vdda vssa vddd vssd himara_slice
-X12 vin t12 vbp rst low low q12 qb12 vdda vssa vddd vssd himara_slice
-X13 vin t13 vbp rst low low q13 qb13 vdda vssa vddd vssd himara_slice
-X14 vin t14 vbp rst low low q14 qb14 vdda vssa vddd vssd himara_slice
-X15 vin t15 vbp rst low low q15 qb15 vdda vssa vddd vssd himara_slice
+X1 vin t1 vbp vlb rst low low q1 qb1 vdda vssa vddd vssd himara_slice
+X2 vin t2 vbp vlb rst low low q2 qb2 vdda vssa vddd vssd himara_slice
+X3 vin t3 vbp vlb rst low low q3 qb3 vdda vssa vddd vssd himara_slice
+X4 vin t4 vbp vlb rst low low q4 qb4 vdda vssa vddd vssd himara_slice
+X5 vin t5 vbp vlb rst low low q5 qb5 vdda vssa vddd vssd himara_slice
+X6 vin t6 vbp vlb rst low low q6 qb6 vdda vssa vddd vssd himara_slice
+X7 vin t7 vbp vlb rst low low q7 qb7 vdda vssa vddd vssd himara_slice
+X8 vin t8 vbp vlb rst low low q8 qb8 vdda vssa vddd vssd himara_slice
+X9 vin t9 vbp vlb rst low low q9 qb9 vdda vssa vddd vssd himara_slice
+X10 vin t10 vbp vlb rst low low q10 qb10 vdda vssa vddd vssd himara_slice
+X11 vin t11 vbp vlb rst low low q11 qb11 vdda vssa vddd vssd himara_slice
+X12 vin t12 vbp vlb rst low low q12 qb12 vdda vssa vddd vssd himara_slice
+X13 vin t13 vbp vlb rst low low q13 qb13 vdda vssa vddd vssd himara_slice
+X14 vin t14 vbp vlb rst low low q14 qb14 vdda vssa vddd vssd himara_slice
+X15 vin t15 vbp vlb rst low low q15 qb15 vdda vssa vddd vssd himara_slice
 
 .control
 * Save only what is read: each device's vsat and ids, VIN, the taps and the top of the ladder
@@ -109,7 +110,7 @@ save v(vin) v(top) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) 
 save v(t13) v(t14) v(t15)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach d 0 1 2
-    save @n.x{$k}.xp.xm{$d}.nsg13_lv_pmos[vsat] @n.x{$k}.xp.xm{$d}.nsg13_lv_pmos[ids]
+    save @n.x{$k}.xf.xp.xm{$d}.nsg13_lv_pmos[vsat] @n.x{$k}.xf.xp.xm{$d}.nsg13_lv_pmos[ids]
   end
 end
 
@@ -152,7 +153,7 @@ foreach pl $plot_amp $plot_store
   let si = si + 1
   let vinv = {$pl}.vin
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let itail = abs({$pl}.@n.x{$k}.xp.xm0.nsg13_lv_pmos[ids])
+    let itail = abs({$pl}.@n.x{$k}.xf.xp.xm0.nsg13_lv_pmos[ids])
     if vecmin(itail) lt itmin
       let itmin = vecmin(itail)
     end
@@ -162,8 +163,8 @@ foreach pl $plot_amp $plot_store
     * within one LSB of the tap (amplification)
     let near = abs(vinv - {$pl}.t{$k}) le 0.025
     foreach d 0 1 2
-      let vs = {$pl}.@n.x{$k}.xp.xm{$d}.nsg13_lv_pmos[vsat]
-      let id = abs({$pl}.@n.x{$k}.xp.xm{$d}.nsg13_lv_pmos[ids])
+      let vs = {$pl}.@n.x{$k}.xf.xp.xm{$d}.nsg13_lv_pmos[vsat]
+      let id = abs({$pl}.@n.x{$k}.xf.xp.xm{$d}.nsg13_lv_pmos[ids])
       * counted: the tail always; a pair device where it carries >= 10 % of half its tail's current
       if $d = 0
         let counted = id ge 0

@@ -116,10 +116,11 @@ RT2 vssa trim2 1k
 RT1 vssa trim1 1k
 RT0 vssa trim0 1k
 XDAC vdda vssa iref trim4 trim3 trim2 trim1 trim0 top vbp himara_trimdac
+XVLB vbp vlb vdda vssd himara_vlb
 XLAD top t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vssa himara_ladder
 
 * The slice under test; ports VH TAP VBP RST EQ LAT Q QB VDDA VSSA VDDD VSSD
-X8 vh t8 vbp rst eq lat q8 qb8 vdda vssa vddd vssd himara_slice
+X8 vh t8 vbp vlb rst eq lat q8 qb8 vdda vssa vddd vssd himara_slice
 
 * The other 14 slices' front ends (see the top): ports VH TAP SHORT CONNECT EQ VBP VDDA VSSA VDDD
 .subckt slice_front VH TAP SHORT CONN EQ VBP VDDA VSSA VDDD
@@ -343,12 +344,12 @@ let noise_gain = so[0] / si[0]
 let on = noise2.onoise_total
 * X8's two rppd loads: their thermal parts, by the names ngspice gives the OSDI device's noise
 * sources (the device's own total is listed under a neighbouring name, so it is not used)
-let r1 = "onoise_total_n.x8.xp.xr1.nr1_body thermal noise"
-let r1a = "onoise_total_n.x8.xp.xr1.nr1_end 1 resistance thermal noise"
-let r1b = "onoise_total_n.x8.xp.xr1.nr1_end 2 resistance thermal noise"
-let r2 = "onoise_total_n.x8.xp.xr2.nr1_body thermal noise"
-let r2a = "onoise_total_n.x8.xp.xr2.nr1_end 1 resistance thermal noise"
-let r2b = "onoise_total_n.x8.xp.xr2.nr1_end 2 resistance thermal noise"
+let r1 = "onoise_total_n.x8.xf.xp.xr1.nr1_body thermal noise"
+let r1a = "onoise_total_n.x8.xf.xp.xr1.nr1_end 1 resistance thermal noise"
+let r1b = "onoise_total_n.x8.xf.xp.xr1.nr1_end 2 resistance thermal noise"
+let r2 = "onoise_total_n.x8.xf.xp.xr2.nr1_body thermal noise"
+let r2a = "onoise_total_n.x8.xf.xp.xr2.nr1_end 1 resistance thermal noise"
+let r2b = "onoise_total_n.x8.xf.xp.xr2.nr1_end 2 resistance thermal noise"
 let rn = sqrt(r1^2 + r1a^2 + r1b^2 + r2^2 + r2a^2 + r2b^2)
 * a missing vector leaves rn undefined, which the test below reads as no noise too
 let rok = 0

@@ -83,23 +83,24 @@ XMB vbp vbp vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 m=1
 XCB vdda vbp cap_cmim w=25.8e-6 l=25.8e-6 m=1
 IB vbp 0 10u
 RB vbp 0 10meg
+XVLB vbp vlb vdda vssd himara_vlb
 
 * the 15 comparator slices, each its own instance
-XS1 vh t1 vbp rst eq lat q1 qb1 vdda vssa vddd vssd himara_slice
-XS2 vh t2 vbp rst eq lat q2 qb2 vdda vssa vddd vssd himara_slice
-XS3 vh t3 vbp rst eq lat q3 qb3 vdda vssa vddd vssd himara_slice
-XS4 vh t4 vbp rst eq lat q4 qb4 vdda vssa vddd vssd himara_slice
-XS5 vh t5 vbp rst eq lat q5 qb5 vdda vssa vddd vssd himara_slice
-XS6 vh t6 vbp rst eq lat q6 qb6 vdda vssa vddd vssd himara_slice
-XS7 vh t7 vbp rst eq lat q7 qb7 vdda vssa vddd vssd himara_slice
-XS8 vh t8 vbp rst eq lat q8 qb8 vdda vssa vddd vssd himara_slice
-XS9 vh t9 vbp rst eq lat q9 qb9 vdda vssa vddd vssd himara_slice
-XS10 vh t10 vbp rst eq lat q10 qb10 vdda vssa vddd vssd himara_slice
-XS11 vh t11 vbp rst eq lat q11 qb11 vdda vssa vddd vssd himara_slice
-XS12 vh t12 vbp rst eq lat q12 qb12 vdda vssa vddd vssd himara_slice
-XS13 vh t13 vbp rst eq lat q13 qb13 vdda vssa vddd vssd himara_slice
-XS14 vh t14 vbp rst eq lat q14 qb14 vdda vssa vddd vssd himara_slice
-XS15 vh t15 vbp rst eq lat q15 qb15 vdda vssa vddd vssd himara_slice
+XS1 vh t1 vbp vlb rst eq lat q1 qb1 vdda vssa vddd vssd himara_slice
+XS2 vh t2 vbp vlb rst eq lat q2 qb2 vdda vssa vddd vssd himara_slice
+XS3 vh t3 vbp vlb rst eq lat q3 qb3 vdda vssa vddd vssd himara_slice
+XS4 vh t4 vbp vlb rst eq lat q4 qb4 vdda vssa vddd vssd himara_slice
+XS5 vh t5 vbp vlb rst eq lat q5 qb5 vdda vssa vddd vssd himara_slice
+XS6 vh t6 vbp vlb rst eq lat q6 qb6 vdda vssa vddd vssd himara_slice
+XS7 vh t7 vbp vlb rst eq lat q7 qb7 vdda vssa vddd vssd himara_slice
+XS8 vh t8 vbp vlb rst eq lat q8 qb8 vdda vssa vddd vssd himara_slice
+XS9 vh t9 vbp vlb rst eq lat q9 qb9 vdda vssa vddd vssd himara_slice
+XS10 vh t10 vbp vlb rst eq lat q10 qb10 vdda vssa vddd vssd himara_slice
+XS11 vh t11 vbp vlb rst eq lat q11 qb11 vdda vssa vddd vssd himara_slice
+XS12 vh t12 vbp vlb rst eq lat q12 qb12 vdda vssa vddd vssd himara_slice
+XS13 vh t13 vbp vlb rst eq lat q13 qb13 vdda vssa vddd vssd himara_slice
+XS14 vh t14 vbp vlb rst eq lat q14 qb14 vdda vssa vddd vssd himara_slice
+XS15 vh t15 vbp vlb rst eq lat q15 qb15 vdda vssa vddd vssd himara_slice
 
 .control
 set specwindow=none

@@ -123,8 +123,10 @@ def clock_lines(vddd, fclk, t_first):
             "RCLK clk_s clk 50"]
 
 
+# a transient operating point leaves latches wherever it stops, so it fails the run
 _ERR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
-                  r"timestep too small|unable to open|no such command|undefined parameter",
+                  r"timestep too small|unable to open|no such command|undefined parameter|"
+                  r"transient op started",
                   re.I | re.M)
 
 

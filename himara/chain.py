@@ -14,13 +14,17 @@ N_CONV = 2                   # the first conversion settles the slices from the 
 
 
 def phase_lines(vddd, tconv):
-    """TRK 0-50 %, RST 0-25 %, LAT 75-100 %, EQ 87.5-100 % of each conversion."""
+    """The controller's four lines as its bridges drive them: TRK 0-50 %, RST 0-25 %, LAT 75-100 %
+    of each conversion, EQ from LAT's fall for 12.5 %. At t = 0 they stand in the reset state (TRK
+    and RST high, LAT and EQ low), so the operating point has a DC path to every node."""
     e = bench.EDGE_BRIDGE
-    def pulse(name, start, width):
-        return (f"V{name} {name} 0 pulse(0 {vddd} {start * tconv:.6e} {e} {e} "
+
+    def pulse(name, idle, active, start, width):
+        return (f"V{name} {name} 0 pulse({idle} {active} {start * tconv:.6e} {e} {e} "
                 f"{width * tconv - e:.6e} {tconv:.6e})")
-    return [pulse("trk_i", 0, 0.5), pulse("rst_i", 0, 0.25), pulse("lat_i", 0.75, 0.25),
-            pulse("eq_i", 0.875, 0.125), "VCLK clk_s 0 0", "RCLK clk_s clk 50"]
+    return [pulse("trk_i", vddd, 0, 0.5, 0.5), pulse("rst_i", vddd, 0, 0.25, 0.75),
+            pulse("lat_i", 0, vddd, 0.75, 0.25), pulse("eq_i", 0, vddd, 1.0, 0.125),
+            "VCLK clk_s 0 0", "RCLK clk_s clk 50"]
 
 
 def decisions(s, vin, trim_code, tag, at_trim_conditions, tconv=bench.T_CONV):

@@ -138,9 +138,10 @@ def levels_deck(s, vins, trim_code, title, tconv=bench.T_CONV):
     # the core's order first: T/H 1, DAC, ladder, drivers 1, slices 1..15
     lines += ["xth1 vin1 vh1 trk1 trkb1 vdda 0 himara_th",
               "xdac vdda 0 iref trim4 trim3 trim2 trim1 trim0 top vbp himara_trimdac",
+              "xvlb vbp vlb vdda 0 himara_vlb",
               f"xlad top {taps} 0 himara_ladder",
               "xph1 clk clko1 trk_i rst_i lat_i eq_i trk1 trkb1 rst lat eq vddd 0 himara_phases"]
-    lines += [f"xs{k} vh{k} t{k} vbp rst eq lat q{k} qb{k} vdda 0 vddd 0 himara_slice"
+    lines += [f"xs{k} vh{k} t{k} vbp vlb rst eq lat q{k} qb{k} vdda 0 vddd 0 himara_slice"
               for k in range(1, N + 1)]
     for k in range(2, N + 1):
         lines += [f"xth{k} vin{k} vh{k} trk{k} trkb{k} vdda 0 himara_th",

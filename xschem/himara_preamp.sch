@@ -14,12 +14,12 @@ C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDDA}
 T {tail 80 uA: eight copies of the trim DAC's IREF diode (10u/0.5u, 10 uA);
 W/L 160 keeps Vdsat near 0.1 V so slice 15 at VIN = 0.42 V stays saturated at slow} 60 -440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -250 0 0 {name=M1 l=0.26u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -250 0 0 {name=M1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -280 0 1 {name=l5 lab=CS}
 C {lab_pin.sym} -120 -250 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} -80 -220 0 1 {name=l7 lab=OUTN}
 C {lab_pin.sym} -80 -250 0 1 {name=l8 lab=CS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=M2 l=0.26u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -280 0 1 {name=l9 lab=CS}
 C {lab_pin.sym} 80 -250 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 120 -220 0 1 {name=l11 lab=OUTP}
