@@ -1,8 +1,3 @@
-# Himara: 4-bit 100 MS/s flash ADC macro on IHP SG13G2.
-#   make        builds every netlist and the controller's co-simulation image, then runs the
-#               staircase at the typical corner and prints its codes
-#   make check  runs the unit tests and `signoff run` on each configuration in signoff/
-
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 export PDK  := ihp-sg13g2
@@ -11,12 +6,12 @@ XSCHEM_RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem keeps a folder under HOME; CI may run with an empty one
 XHOME      := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-CELLS      := himara_th himara_ladder himara_trimdac himara_vlb himara_slice himara_phases
+CELLS      := himara_th himara_ladder himara_trimdac himara_vlb himara_front himara_slice himara_phases
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 SYMBOLS    := $(wildcard xschem/*.sym)
 
-.PHONY: all netlists staircase check unit signoff clean
-all: netlists rtl staircase
+.PHONY: all netlists staircase check unit signoff crossings clean
+all: netlists rtl
 
 include mk/rtl.mk
 
@@ -43,6 +38,13 @@ unit:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists rtl
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ff_low_supply ss_fast_passives ff_slow_passives
+crossings: netlists rtl
+	@for c in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml trim th headroom slice --corner $$c --samples 0 \
+	    --out build/crossings/$$c || exit 1; done
 
 clean:
 	rm -rf build

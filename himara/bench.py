@@ -1,16 +1,14 @@
-"""What Himara's command benches share: the run's setting from signoff, the decks around the core,
-and one ngspice run.
-
-A command bench works in $SIGNOFF_DIR, includes $SIGNOFF_HEADER (models, corner, .temp, vdd) and
-$SIGNOFF_NETLIST (the leaf cells) in each deck it writes, and exits non-zero when a simulation
-fails. The decks here drive the macro's pins as the architecture's benches do: VIN through
-Rs = 100 ohm with 0.2 ns edges, CLK through a 50 ohm driver with 0.1 ns edges, 10 uA drawn out of
-IREF by a sink with 20 Mohm beside it, TRIM[4:0] from static levels through 1 kohm.
+"""Benches drive the macro's pins as follows: VIN through Rs = 100 ohm with 0.2 ns edges, CLK
+through a 50 ohm driver with 0.1 ns edges, 10 uA drawn out of IREF by a sink with 20 Mohm beside
+it, TRIM[4:0] from static levels through 1 kohm.
 """
 
 import os
+import queue
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -153,3 +151,113 @@ def measured(text, name):
     if not found:
         raise RuntimeError(f"no value of {name} in the log")
     return float(found[-1])
+
+
+_PROMPT = re.compile(r"^ngspice \d+ ->")
+
+
+class Session:
+    """One ngspice process in pipe mode (ngspice -p) that holds a deck and takes commands, so that
+    a search can pause a transient, read, alter a source and resume it. Every command's output goes
+    to the log beside the deck. An error line, ngspice ending or a command that takes longer than
+    timeout_s raises."""
+
+    def __init__(self, deck_text, path, timeout_s=1800):
+        self.path = Path(path)
+        self.path.write_text(deck_text.rstrip() + "\n.end\n")
+        self.timeout_s = timeout_s
+        self.log = open(self.path.with_suffix(".log"), "w")
+        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.path.parent, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.count = 0
+        self.started = False
+        self.command("set noaskquit", f"source {self.path.name}")
+
+    def _read(self):
+        for line in self.proc.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, *commands):
+        """Send commands; return their output once ngspice has done them all."""
+        self.count += 1
+        mark = f"session_done_{self.count}"
+        try:
+            self.proc.stdin.write("".join(c + "\n" for c in commands + (f"echo {mark}",)))
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError) as e:
+            raise RuntimeError(f"ngspice on {self.path} has ended: {e}") from None
+        deadline = time.monotonic() + self.timeout_s
+        out = []
+        while True:
+            left = deadline - time.monotonic()
+            if left <= 0:
+                self.close()
+                raise TimeoutError(f"ngspice on {self.path} took over {self.timeout_s} s: "
+                                   f"{commands[0]}")
+            try:
+                line = self.lines.get(timeout=left)
+            except queue.Empty:
+                continue
+            if line is None:
+                self.log.flush()
+                raise RuntimeError(f"ngspice on {self.path} ended during: {commands[0]}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            out.append(line)
+        self.log.flush()
+        bad = [ln.strip() for ln in out
+               if _ERR.search(ln) and not _PROMPT.match(ln) and "failed!" not in ln]
+        if bad:
+            self.close()
+            raise RuntimeError(f"ngspice failed on {self.path}: " + "; ".join(bad[:3]))
+        return "".join(out)
+
+    def run_until(self, t_pause, t_stop, step=100e-12):
+        """Run (or resume) the transient until just past t_pause; raises if it stops short."""
+        cmds = ["delete all", f"stop when time > {t_pause:.6e}"]
+        if self.started:
+            cmds.append("resume")
+        else:
+            cmds.append(f"tran {step:.3e} {t_stop:.6e}")
+            self.started = True
+        self.command(*cmds)
+        reached = self.values(["time"])["time"]
+        if reached < t_pause:
+            raise RuntimeError(f"the transient of {self.path} stopped at {reached:.4e} s, "
+                               f"short of {t_pause:.4e} s")
+
+    def values(self, vectors):
+        """The last point of each vector (names as ngspice knows them: time, v(x), ...)."""
+        cmds = ["let session_n = length(time) - 1"]
+        names = [f"session_v{i}" for i in range(len(vectors))]
+        for name, vec in zip(names, vectors):
+            cmds += [f"let {name} = {vec}[session_n]", f"print {name}"]
+        text = self.command(*cmds)
+        return {vec: measured(text, name) for name, vec in zip(names, vectors)}
+
+    def step_source(self, name, t_edge, before, after, edge=EDGE_VIN):
+        """Move a PWL source from `before` to `after` with an edge centred on t_edge."""
+        self.command(f"alter {name} pwl = [ 0 {before:.7f} {t_edge - edge / 2:.6e} {before:.7f} "
+                     f"{t_edge + edge / 2:.6e} {after:.7f} ]")
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=30)
+            except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

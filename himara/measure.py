@@ -329,20 +329,24 @@ def dnl_inl(levels: Sequence[float]):
 # ---- trim --------------------------------------------------------------------------------------
 
 class TrimResult(NamedTuple):
-    code: int          # lowest trim code at which the level reads below 15 (hi if none does)
+    code: int          # lowest trim code at which the level reads below 15
     evaluations: int   # calls of reads_below_15
-    found: bool        # False when no code up to hi reads below 15 (code is then hi, clamped)
+
+
+class TrimRangeError(ValueError):
+    """The die is outside the trim range: the level reads below 15 already at the lowest code, or
+    not yet at the highest."""
 
 
 def trim_search(reads_below_15: Callable[[int], bool], lo=0, hi=31):
     """The tester's trim routine: the lowest trim code at which the DC test level reads below 15.
 
-    reads_below_15(code) is True when, with that trim code, the converter reads a code below 15
-    with the DC level (half a trim step below the top transition) at its input. Raising the
-    code raises full scale, so it is False at low codes and True at high codes. Bisection over
-    lo..hi: 5 evaluations for 32 codes. If every code reads below 15 the result is lo. A result
-    of hi is confirmed by one more evaluation at hi; if hi does not read below 15 either, the
-    result is hi with found = False.
+    reads_below_15(code) is True when the converter, at that trim code, reads the level (half a
+    trim step below the top transition) as a code below 15. Raising the code raises full scale, so
+    it is False at low codes and True at high codes. Bisection over lo..hi takes 5 evaluations for
+    32 codes and one more when it ends at hi, which it never evaluates on its way. An answer of lo
+    means lo itself read below 15, so the die is above the trim range; hi not reading below 15
+    means it is below. Both raise TrimRangeError.
     """
     if any(isinstance(x, bool) or not isinstance(x, numbers.Integral) for x in (lo, hi)):
         raise ValueError("lo and hi must be integer codes")
@@ -356,18 +360,15 @@ def trim_search(reads_below_15: Callable[[int], bool], lo=0, hi=31):
         evaluations += 1
         return _decision(reads_below_15(code), f"trim code {code}")
 
-    a, b = lo, hi          # the answer, if any, lies in a..b
-    for _ in range((hi - lo).bit_length()):      # ceil(log2(codes)) halvings
-        if a == b:
-            break
+    a, b = lo, hi
+    while a < b:
         mid = (a + b) // 2
         if below(mid):
             b = mid
         else:
             a = mid + 1
-    if a != b:
-        raise RuntimeError(f"trim bisection left codes {a}..{b} open")
-    if a == hi:            # the bisection never evaluates hi itself
-        found = below(hi)
-        return TrimResult(hi, evaluations, found)
-    return TrimResult(a, evaluations, True)
+    if a == lo:
+        raise TrimRangeError(f"the level reads below 15 already at trim code {lo}")
+    if a == hi and not below(hi):
+        raise TrimRangeError(f"the level does not read below 15 even at trim code {hi}")
+    return TrimResult(a, evaluations)

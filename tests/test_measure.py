@@ -277,31 +277,42 @@ def _reads_below_15(t15, level, calls):
     return f
 
 
-@pytest.mark.parametrize("target", [0, 1, 14, 15, 16, 17, 30, 31])
+@pytest.mark.parametrize("target", [1, 2, 14, 15, 16, 17, 30, 31])
 def test_trim_search_level_just_below_and_above(target):
     t15 = _die(0.013)
     # just below T15(target) (and above T15(target - 1)): target is the lowest code below 15
     calls = []
     r = m.trim_search(_reads_below_15(t15, t15(target) - 1e-6, calls))
-    assert (r.code, r.evaluations, r.found) == (target, 5 if target < 31 else 6, True)
+    assert (r.code, r.evaluations) == (target, 5 if target < 31 else 6)
     assert len(calls) == r.evaluations == len(set(calls))
     # just above T15(target): target itself reads 15, the next code is the answer
-    if target < 31:
+    if target < 30:
         r = m.trim_search(_reads_below_15(t15, t15(target) + 1e-6, []))
-        assert (r.code, r.found) == (target + 1, True)
+        assert r.code == target + 1
 
 
 def test_trim_search_every_target():
-    for target in range(32):
+    for target in range(1, 32):
         r = m.trim_search(lambda c, target=target: c >= target)
-        assert r.code == target and r.found
+        assert r.code == target
 
 
-def test_trim_search_ends():
-    r = m.trim_search(lambda c: True)                       # below 15 at every code
-    assert (r.code, r.evaluations, r.found) == (0, 5, True)
-    r = m.trim_search(lambda c: False)                      # never below 15
-    assert (r.code, r.evaluations, r.found) == (31, 6, False)
+def test_trim_search_out_of_range_at_both_ends():
+    # below 15 already at code 0: the die is above the trim range
+    calls = []
+    with pytest.raises(m.TrimRangeError, match="code 0"):
+        m.trim_search(lambda c: calls.append(c) or True)
+    assert calls == [15, 7, 3, 1, 0]
+    # never below 15, code 31 included: below the trim range
+    calls = []
+    with pytest.raises(m.TrimRangeError, match="code 31"):
+        m.trim_search(lambda c: calls.append(c) or False)
+    assert calls == [15, 23, 27, 29, 30, 31]
+    # the same at a narrower range's ends
+    with pytest.raises(m.TrimRangeError):
+        m.trim_search(lambda c: c >= 4, lo=4, hi=7)
+    with pytest.raises(m.TrimRangeError):
+        m.trim_search(lambda c: c >= 8, lo=4, hi=7)
     r = m.trim_search(lambda c: c >= 5, lo=4, hi=7)
     assert (r.code, r.evaluations) == (5, 2)
 
@@ -312,7 +323,10 @@ def test_trim_search_tester_level():
     t15 = _die(4.1 * STEP)
     level = 0.375 * (1 - STEP / 2)
     r = m.trim_search(_reads_below_15(t15, level, []))
-    assert (r.code, r.evaluations, r.found) == (11, 5, True)
+    assert (r.code, r.evaluations) == (11, 5)
+    # the same die 4.1 steps low needs code 20 (c > 19.1); a swapped sign would give 11
+    r = m.trim_search(_reads_below_15(_die(-4.1 * STEP), level, []))
+    assert r.code == 20
 
 
 @pytest.mark.parametrize("kwargs", [dict(lo=5, hi=5), dict(lo=0.0, hi=31), dict(lo=0, hi=True)])
