@@ -1,51 +1,12 @@
-* headroom: saturation margin of the 15 preamplifiers over the input window (row preamp_saturation)
-*
-* What it holds: himara_trimdac driving himara_ladder, as in the core, and 15 himara_slice on the
-* 15 taps (VH on VIN, TAP on tap k), held by static control levels in the two states in which the
-* preamplifier is biased and must stay saturated:
-*   offset storage: RST high, so the slice's own logic closes SHORT and opens CONNECT: in+ and in-
-*                   both on tap k
-*   amplification:  RST low, so CONNECT is closed: in+ on VH = VIN, in- on tap k (the slice's in-
-*                   switch is always on)
-* EQ and LAT are low in both, so the slice's local EQ is off (its logic gives EQL = EQ whenever RST
-* is static) and the latch sits in its reset state: the preamplifier outputs are free, as when the
-* stored offset settles and when the signal is amplified. The input switches and Cc carry no DC
-* current, so at DC each preamplifier's gates sit at the tap and at VIN, and the slices load the
-* ladder and VBP as in the core (gates only). The figure comes from each slice's own preamplifier
-* (x.XP), as the core holds it.
-* IREF is drawn out of the pin by a 10 uA sink with a 20 Mohm output resistance; the trim pins sit at
-* code {code} (16 = the middle of the trim range) through 1 kohm; VIN comes through Rs = 100 ohm;
-* the static control levels come through 1 kohm.
-*
-* The sweeps: VIN from 0 to 0.42 V (the 0.4 V window plus margin), a DC operating point at each
-* step: 10 mV steps with RST low (amplification); 0, 0.21 and 0.42 V with RST high (storage, where
-* the open CONNECT switch keeps VIN off the preamplifier, so a few points suffice).
-* For every preamplifier's pair devices (XM1 on in+, XM2 on in-) and tail (XM0) it reads the
-* device's own vsat, which the kit's PSP model (OSDI) reports as Vds - Vdsat in the device's own
-* sign (|VSD| - |VDSsat| for these PMOS), Vdsat being the model's vdss (both listed by `show` on
-* one device of the kit).
-* A pair device of a fully switched pair that carries no current is off, not in saturation, and its
-* margin means nothing. So a pair device counts only at the points where it carries at least 10 %
-* of its balanced current (half of its own tail's current at that point). The tail always counts.
-* The conducting device of a switched pair (twice its balanced current) counts.
-*
-* What it prints:
-*   sat_margin_mv  least Vds - Vdsat over all counted devices, all VIN, both states, mV
-*   amp_margin_mv, store_margin_mv   the same within each state
-*   near_margin_mv the least in amplification where |VIN - tap k| <= 25 mV (one LSB: where the
-*                  decision is made), for reading
-*   tail_margin_mv, pair_margin_mv   the least of the tails alone and of the pair devices alone
-*   worst_state (1 amplification, 2 storage), worst_slice (k), worst_device (0 tail, 1 in+ device
-*   XM1, 2 in- device XM2), worst_vin_mv: where the least margin occurs
-*   tail_ua_min, tail_ua_max: least and largest tail current over all preamplifiers and VIN, uA
-*   top_mv, t15_mv: the ladder's TOP and tap 15 (the highest common mode), mV
-* Run alone: signoff sim signoff/himara.toml headroom --corner slow   (and --corner tt)
+* headroom: saturation margin of the 15 preamplifiers over the input window
 
-* LP and LN, the latch side of Cc, have no DC path while RST is low (the reset switches are open;
-* in the core they hold their charge from the last reset). At DC only the latch gates' leakage would
-* set them, and at slow the solver then fails on every amplification point. A shunt of 1e12 ohm from
-* every node to ground gives them a level: 1 pA a volt, nothing beside the preamplifier's 80 uA, the
-* ladder's 100 uA or the IREF pin's 20 Mohm.
+* The slices sit in their two biased states at DC: storage (RST high, in+ and in- on the tap) and
+* amplification (RST low, in+ on VIN). EQ and LAT stay low, so the preamp outputs are free.
+* A pair device counts only where it carries at least 10 % of its balanced current: a device of a
+* fully switched pair that is off is not out of saturation. vsat is the PSP model's Vds - Vdsat.
+
+* LP and LN float while RST is low, and at slow the solver fails on every amplification point
+* without a level for them: 1 pA a volt to ground
 .option rshunt=1e12
 
 * Default for running by hand; signoff's .param lines come last and win

@@ -55,8 +55,8 @@ HN1 nout1 0 VND1 1
 HN2 nout2 0 VND2 1
 
 .control
-save v(q15) v(t15) v(vh) v(vddd) v(lat) v(x15.po_p) v(x15.po_n) v(x15.lp) v(x15.ln) v(x15.rstb)
-save v(x15.xl.x1) v(x15.xl.x2) v(x15.xf.short) v(x15.xf.eql) v(x15.xf.inx) v(vlb)
+save v(q15) v(t15) v(vh) v(vddd) v(lat) v(rst) v(x15.po_p) v(x15.po_n) v(x15.lp) v(x15.ln)
+save v(x15.xl.x1)
 
 * conversions come in pairs (far, test); far levels are the window's ends plus margin, so the
 * previous decision on slice 15 is made from either end
@@ -123,6 +123,14 @@ while c lt nconv
       let m = ($lol + $hil) / 2
     end
   else
+    * the T/H's pedestal in this test conversion: VH held (7.3 to 7.5 ns) against VIN
+    let sel = (tv ge (c * 10n + 7.3n)) and (tv le (c * 10n + 7.5n))
+    let pd = mean(sel * v(vh)) / mean(sel) - $vcur
+    if hi_side
+      set pedh = "$&pd"
+    else
+      set pedl = "$&pd"
+    end
     if hi_side
       if qnow gt $qhalf
         set hih = "$vcur"
@@ -193,8 +201,10 @@ if ($loh le ($vtap - $halfwin + w / 2)) or ($lol le ($vtap - $halfwin + w / 2))
   echo "Error: a trip point lies below the bisection window"
   quit 1
 end
-let trip_h = ($loh + $hih) / 2
-let trip_l = ($lol + $hil) / 2
+* trip points on VIN, then on VH (the slice's input) through the pedestal of each side's last test
+let trip_h = ($loh + $hih) / 2 + $pedh
+let trip_l = ($lol + $hil) / 2 + $pedl
+let pedestal_mv = ($pedh + $pedl) / 2 * 1000
 let trip_high_mv = (trip_h - $vtap) * 1000
 let trip_low_mv = (trip_l - $vtap) * 1000
 let vos_mv = (trip_h + trip_l) / 2 * 1000 - $vtap * 1000
@@ -202,15 +212,18 @@ let memory_mv = (trip_h - trip_l) * 1000
 let gain = ($pod5 - $pod1) / ($ind5 - $ind1)
 let atten = ($lld5 - $lld1) / ($pod5 - $pod1)
 
-* reset residue: |LP - LN| where RSTB rises, in every conversion after the first
+* reset residue: |LP - LN| as RST falls, before the reset switches open, in every conversion
+* after the first
 let rmax = -1
+let rhi = -1
+let rlo = 1
 let dl = v(x15.lp) - v(x15.ln)
 let k = 2
 while k le nconv
-  meas tran rd find dl when v(x15.rstb) = $qhalf rise = $&k
-  if abs(rd) gt rmax
-    let rmax = abs(rd)
-  end
+  meas tran rd find dl when v(rst) = $qhalf fall = $&k
+  let rmax = max(rmax, abs(rd))
+  let rhi = max(rhi, rd)
+  let rlo = min(rlo, rd)
   let k = k + 1
 end
 if rmax lt 0
@@ -218,6 +231,8 @@ if rmax lt 0
   quit 1
 end
 let reset_diff_mv = rmax * 1000
+* its spread over the conversions: the share that follows the previous decision
+let reset_spread_mv = (rhi - rlo) * 1000
 
 * integration time of the StrongARM in test conversion 1: LAT's rise to X1 one threshold down
 meas tran tlat when v(lat) = $qhalf rise = 2
@@ -226,12 +241,12 @@ meas tran tx when v(x15.xl.x1) = $&xlev fall = 2
 let ti = tx - tlat
 set t_int = "$&ti"
 set atten = "$&atten"
-print vos_mv memory_mv trip_high_mv trip_low_mv gain atten reset_diff_mv
+print vos_mv memory_mv trip_high_mv trip_low_mv gain atten reset_diff_mv reset_spread_mv pedestal_mv
 
 * noise, an estimate from .noise: the preamp's output noise at both instants of the storage (RST
 * high, in+ on the tap; RST low, in+ on VH), and the StrongARM pair's density integrated over its
 * integration time, each referred to the input; Rs's share is taken out
-let vn = (trip_h + trip_l) / 2
+let vn = (trip_h + trip_l) / 2 - pedestal_mv / 1000
 let vhigh = 2 * $qhalf
 alter vsrc dc = $&vn
 alter vtrk dc = $&vhigh
@@ -239,13 +254,13 @@ alter vrst dc = $&vhigh
 alter vlat dc = 0
 alter veq dc = 0
 noise v(x15.po_p, x15.po_n) vsrc dec 10 1e6 1e11 1
-let s = noise2.onoise_total^2
+let s = noise2.onoise_total^2 - noise2.onoise_total_rs^2
 set s_store = "$&s"
 alter vrst dc = 0
 noise v(x15.po_p, x15.po_n) vsrc dec 10 1e6 1e11 1
 let sp = noise3.onoise_spectrum
 let sq = noise3.inoise_spectrum
-let g = sqrt(sp[0] / sq[0])
+let g = sp[0] / sq[0]
 set noise_gain = "$&g"
 let s = noise4.onoise_total^2 - noise4.onoise_total_rs^2
 set s_amp = "$&s"
@@ -255,7 +270,7 @@ let f = noise5.frequency
 let noise_gain = $noise_gain
 let t_int = $t_int
 let pre_uv = sqrt($s_store + $s_amp) / noise_gain * 1e6
-let latch_uv = sqrt(sa[30] / (2 * t_int)) / (noise_gain * $atten) * 1e6
+let latch_uv = sa[30] / sqrt(2 * t_int) / (noise_gain * $atten) * 1e6
 let noise_uv = sqrt(pre_uv^2 + latch_uv^2)
 let f_latch = f[30]
 echo "noise_uv is an estimate from .noise (ngspice has no periodic noise analysis)"

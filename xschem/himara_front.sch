@@ -13,20 +13,20 @@ C {lab_pin.sym} 80 -40 0 1 {name=l5 lab=PO_P}
 C {lab_pin.sym} 80 -20 0 1 {name=l6 lab=PO_N}
 C {lab_pin.sym} 0 -80 0 1 {name=l7 lab=VDDA}
 C {lab_pin.sym} 0 80 0 1 {name=l8 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -300 0 0 {name=MS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -300 0 0 {name=MS l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -330 0 1 {name=l20 lab=TAP}
 C {lab_pin.sym} -320 -300 0 0 {name=l21 lab=SHORT}
 C {lab_pin.sym} -280 -270 0 1 {name=l22 lab=INX}
 C {lab_pin.sym} -280 -300 0 1 {name=l23 lab=VSSA}
-T {SHORT: in+ onto the tap during offset storage; NMOS is enough below 0.42 V
-(VGS >= 0.66 V at slow); about 1.5 kohm into the preamp's gate} -250 -330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -150 0 0 {name=MC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {SHORT: in+ onto the tap in storage. 6/0.13 um: 1.0 kohm passing 0.42 V at slow (1/0.13 um
+read 10 kohm there), so in+ settles on the tap long before EQ releases} -250 -330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -150 0 0 {name=MC l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -180 0 1 {name=l24 lab=VH}
 C {lab_pin.sym} -320 -150 0 0 {name=l25 lab=CONN}
 C {lab_pin.sym} -280 -120 0 1 {name=l26 lab=INX}
 C {lab_pin.sym} -280 -150 0 1 {name=l27 lab=VSSA}
-T {CONNECT: in+ onto VH; same size as SHORT, so both inject alike} -250 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CONNECT: in+ onto VH; the same size as SHORT} -250 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MD l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l146 lab=TAP}
 C {lab_pin.sym} -320 0 0 0 {name=l147 lab=VDDD}
 C {lab_pin.sym} -280 30 0 1 {name=l148 lab=INND}
@@ -34,20 +34,33 @@ C {lab_pin.sym} -280 0 0 1 {name=l149 lab=VSSA}
 T {in- sits on the tap always, through an always-on copy of CONNECT: both preamp inputs then see
 the same switch resistance when the latch's kickback, through Cc and the pair's Cgd, bounces them;
 without it a 0.5 mV input was decided by the tap's impedance, not by its sign} -250 10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 150 0 0 {name=MDD l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 120 0 1 {name=l150 lab=TAP}
+C {lab_pin.sym} -320 150 0 0 {name=l151 lab=VSSA}
+C {lab_pin.sym} -280 180 0 1 {name=l152 lab=INND}
+C {lab_pin.sym} -280 150 0 1 {name=l153 lab=VSSA}
+T {always-off copy of CONNECT: in- then carries the same switches and wire as in+, so the
+common-mode kick of the reset switches opening bounces both alike} -250 160 0 0 0.15 0.15 {}
+C {capa.sym} 1000 -300 0 0 {name=CW4 value=2f m=1}
+C {lab_pin.sym} 1000 -330 0 1 {name=l154 lab=INND}
+C {lab_pin.sym} 1000 -270 0 1 {name=l155 lab=VSSA}
 C {capa.sym} 900 -300 0 0 {name=CW3 value=2f m=1}
 C {lab_pin.sym} 900 -330 0 1 {name=l40 lab=INX}
 C {lab_pin.sym} 900 -270 0 1 {name=l41 lab=VSSA}
 T {wire-load estimates} 700 -250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 300 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 300 0 0 {name=MI1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 270 0 1 {name=l42 lab=VDDD}
 C {lab_pin.sym} -620 300 0 0 {name=l43 lab=RST}
 C {lab_pin.sym} -580 330 0 1 {name=l44 lab=RSTB}
 C {lab_pin.sym} -580 300 0 1 {name=l45 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 400 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 400 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 370 0 1 {name=l46 lab=RSTB}
 C {lab_pin.sym} -620 400 0 0 {name=l47 lab=RST}
 C {lab_pin.sym} -580 430 0 1 {name=l48 lab=VSSD}
 C {lab_pin.sym} -580 400 0 1 {name=l49 lab=VSSD}
+T {Switch order. RST rises: CONNECT opens, then SHORT closes, and EQL holds the preamp outputs
+together until SHORT has closed. RST falls: the reset switches open (RSTB), then SHORT opens,
+then CONNECT closes while VH still tracks, so the source absorbs in+'s charge.} -640 180 0 0 0.15 0.15 {}
 T {slice's own copy of RST, inverted: drives the reset switches} -640 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -450 300 0 0 {name=MI2P l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -430 270 0 1 {name=l50 lab=VDDD}
@@ -70,12 +83,12 @@ C {lab_pin.sym} -280 370 0 1 {name=l62 lab=N3}
 C {lab_pin.sym} -320 400 0 0 {name=l63 lab=N2}
 C {lab_pin.sym} -280 430 0 1 {name=l64 lab=VSSD}
 C {lab_pin.sym} -280 400 0 1 {name=l65 lab=VSSD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 600 0 0 {name=MI7P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 600 0 0 {name=MI7P l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 570 0 1 {name=l138 lab=VDDD}
 C {lab_pin.sym} -320 600 0 0 {name=l139 lab=N3}
 C {lab_pin.sym} -280 630 0 1 {name=l140 lab=SHORT}
 C {lab_pin.sym} -280 600 0 1 {name=l141 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 700 0 0 {name=MI7N l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 700 0 0 {name=MI7N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 670 0 1 {name=l142 lab=SHORT}
 C {lab_pin.sym} -320 700 0 0 {name=l143 lab=N3}
 C {lab_pin.sym} -280 730 0 1 {name=l144 lab=VSSD}
@@ -174,7 +187,7 @@ C {lab_pin.sym} 820 470 0 1 {name=l134 lab=NA2}
 C {lab_pin.sym} 780 500 0 0 {name=l135 lab=N1N}
 C {lab_pin.sym} 820 530 0 1 {name=l136 lab=VSSD}
 C {lab_pin.sym} 820 500 0 1 {name=l137 lab=VSSD}
-T {EQL = EQ or not N1N: the controller's EQ from capture, held by the slice until SHORT has closed} 780 550 0 0 0.15 0.15 {}
+T {EQL = EQ or not N1N: the controller's EQ from LAT's fall, held by the slice until SHORT has closed} 780 550 0 0 0.15 0.15 {}
 C {ipin.sym} -900 600 0 0 {name=p1 lab=VH}
 C {ipin.sym} -900 630 0 0 {name=p2 lab=TAP}
 C {ipin.sym} -900 660 0 0 {name=p3 lab=VBP}

@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {himara_latch: NMOS-input StrongARM clocked by LAT (evaluates while LAT is high, resets to VDDD
-while it is low) and a NOR SR latch behind two inverters that holds the decision through reset. Q = 1 when INP > INN.
-Inputs sit near VLB (0.62 to 0.80 V), the slice's reset level for the latch side of its coupling capacitors.} -600 -760 0 0 0.25 0.25 {}
+T {inputs near VLB (0.62 to 0.80 V), the reset level of the latch side of Cc} -600 -760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=LAT}
@@ -24,7 +22,7 @@ C {lab_pin.sym} 80 -150 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 120 -120 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 120 -150 0 1 {name=l12 lab=VSSD}
 T {input pair 6/0.42 um, 2.5 um2 each: A_VT 3.9 mV um gives about 2.5 mV per pair, and L >= 0.3 um
-keeps the kit's unscaled 2 nm length sigma small (DR-1); raw sigma target 4.5 mV} 160 -190 0 0 0.15 0.15 {}
+keeps the kit's unscaled 2 nm length sigma small; raw sigma target 4.5 mV} 160 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -300 0 0 {name=M3 l=0.35u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -330 0 1 {name=l13 lab=OUTN}
 C {lab_pin.sym} -120 -300 0 0 {name=l14 lab=OUTP}

@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {himara_preamp: resistively loaded PMOS differential pair ahead of the output-offset-storage capacitors.
-Gain A = gm/Id x Id x R_L = about 16 x 40 uA x 4.75 kohm: 3.0 measured at tt (slice bench).
-OUTP rises when INP rises (OUTP is the drain of the INN device).} -400 -560 0 0 0.25 0.25 {}
+T {OUTP rises when INP rises (OUTP is the drain of the INN device)} -400 -560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M0 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=VBP}
@@ -24,9 +22,9 @@ C {lab_pin.sym} 120 -280 0 1 {name=l9 lab=CS}
 C {lab_pin.sym} 80 -250 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 120 -220 0 1 {name=l11 lab=OUTP}
 C {lab_pin.sym} 120 -250 0 1 {name=l12 lab=CS}
-T {input pair 32/0.26 um at 40 uA each: gm/Id 16.5 (tt) to 18.4 (slow) in moderate inversion;
-VSG 0.52 V at slow and -20 C leaves the tail 0.14 V at VIN = 0.42 V, VDDA = 1.08 V.
-Both devices in one n-well tied to the common source CS: no body effect (DR-2).
+T {input pair 32/0.13 um at 40 uA each, in moderate inversion: gain 3.2 at tt, 3.7 at slow
+(slice bench); about 250 squares at half the first cut's gate area, to halve the charge on VH.
+Both devices in one n-well tied to the common source CS: no body effect.
 Separate instances: each draws its own mismatch.} 160 -290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -80 -100 0 0 {name=R1 w=1e-6 l=18e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -80 -130 0 1 {name=l13 lab=OUTN}
@@ -43,7 +41,7 @@ C {lab_pin.sym} -20 20 0 0 {name=l18 lab=EQ}
 C {lab_pin.sym} 20 50 0 1 {name=l19 lab=OUTP}
 C {lab_pin.sym} 20 20 0 1 {name=l20 lab=VSSA}
 T {EQ switch: about 0.5 kohm against 10 kohm between the outputs; erases the previous decision
-before offset storage (DR-4)} 60 10 0 0 0.15 0.15 {}
+before offset storage} 60 10 0 0 0.15 0.15 {}
 C {capa.sym} 300 -130 0 0 {name=C1 value=3f m=1}
 C {lab_pin.sym} 300 -160 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 300 -100 0 1 {name=l22 lab=VSSA}

@@ -4,16 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {himara_slice: one comparator of the flash: input switches, output-offset-stored preamplifier,
-two coupling capacitors Cc, latch-side reset switches and the StrongARM with its SR latch.
-Switch order, fixed inside the slice from its own copy of RST (Lee, doctoral thesis, MIT 2007,
-section 4.2.4 and Figure 4-16):
- RST rises: CONNECT opens (one NOR delay), then SHORT closes (four inverter delays, one of them long), then EQ
-            releases the preamp outputs, which settle to the preamp's own output offset on Cc.
- RST falls: the latch-side reset switches open first (RSTB, one inverter), SHORT opens three
-            inverter delays later, CONNECT closes after two more and the NOR: in+ moves to VH while VH
-            still tracks, so the source absorbs the inputs' charge.
- EQ (from the controller at capture) shorts the preamp outputs until SHORT has closed again.} -900 -760 0 0 0.25 0.25 {}
 C {himara_front.sym} -300 0 0 0 {name=XF}
 C {lab_pin.sym} -380 -40 0 0 {name=lf1 lab=VH}
 C {lab_pin.sym} -380 -20 0 0 {name=lf2 lab=TAP}
@@ -41,21 +31,28 @@ C {lab_pin.sym} 300 -170 0 1 {name=l17 lab=PO_P}
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CC2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 1 {name=l18 lab=LN}
 C {lab_pin.sym} 400 -170 0 1 {name=l19 lab=PO_N}
-T {Cc 100 fF each (8.2 x 8.2 um, 1.5 fF/um2): against about 15 fF on the latch side the signal
-keeps Cc/(Cc + C_latch + C_par) > 0.8; top plate on the floating latch side,
-bottom plate (more parasitic) on the low-impedance preamp output} 460 -230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Cc 100 fF (8.2 x 8.2 um): the latch side keeps 0.88 of the preamp's swing (slice bench, tt);
+top plate on the floating latch side, bottom plate on the low-impedance preamp output} 460 -230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MR1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l28 lab=VLB}
 C {lab_pin.sym} 280 -400 0 0 {name=l29 lab=RSTB}
 C {lab_pin.sym} 320 -370 0 1 {name=l30 lab=LP}
 C {lab_pin.sym} 320 -400 0 1 {name=l31 lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MR2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l32 lab=VLB}
 C {lab_pin.sym} 380 -400 0 0 {name=l33 lab=RSTB}
 C {lab_pin.sym} 420 -370 0 1 {name=l34 lab=LN}
 C {lab_pin.sym} 420 -400 0 1 {name=l35 lab=VDDD}
-T {RST switches: latch side of Cc to VLB; a matched pair onto one node, so the reset leaves no
-difference and their charge injection is common mode; the first switch to open} 460 -420 0 0 0.15 0.15 {}
+T {reset switches 6/0.13 um: 0.9 to 1.5 kohm passing VLB at every corner, tau about 0.2 ns;
+1/0.13 um read 6 to 9 kohm and left the previous decision on Cc. A matched pair onto one node,
+so their charge is common mode; they open first} 460 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -550 0 0 {name=MRD l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -580 0 1 {name=l40 lab=VLB}
+C {lab_pin.sym} 280 -550 0 0 {name=l41 lab=RST}
+C {lab_pin.sym} 320 -520 0 1 {name=l42 lab=VLB}
+C {lab_pin.sym} 320 -550 0 1 {name=l43 lab=VDDD}
+T {dummy on VLB, driven the other way: takes back the charge that the two reset switches put
+on the shared VLB as they open and close (30 of them moved VLB by 30 to 55 mV at slow)} 460 -570 0 0 0.15 0.15 {}
 C {capa.sym} 700 -300 0 0 {name=CW1 value=2f m=1}
 C {lab_pin.sym} 700 -330 0 1 {name=l36 lab=LP}
 C {lab_pin.sym} 700 -270 0 1 {name=l37 lab=VSSD}

@@ -14,7 +14,7 @@ C {lab_pin.sym} 870 -530 0 1 {name=l154 lab=VLB}
 C {lab_pin.sym} 830 -500 0 0 {name=l155 lab=VLB}
 C {lab_pin.sym} 870 -470 0 1 {name=l156 lab=VSSD}
 C {lab_pin.sym} 870 -500 0 1 {name=l157 lab=VSSD}
-C {sg13g2_pr/cap_cmim.sym} 1000 -500 0 0 {name=CB model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -500 0 0 {name=CB model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -530 0 1 {name=l158 lab=VLB}
 C {lab_pin.sym} 1000 -470 0 1 {name=l159 lab=VSSD}
 T {VLB, the latch side's reset level, one for the 15 slices: 40 uA from the tail bias VBP into an
