@@ -94,17 +94,17 @@ C {lab_pin.sym} -320 700 0 0 {name=l143 lab=N3}
 C {lab_pin.sym} -280 730 0 1 {name=l144 lab=VSSD}
 C {lab_pin.sym} -280 700 0 1 {name=l145 lab=VSSD}
 T {SHORT = RST after four inversions; drives the SHORT switch's gate} -340 750 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 300 0 0 {name=MI4P l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 300 0 0 {name=MI4P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 270 0 1 {name=l66 lab=VDDD}
 C {lab_pin.sym} -170 300 0 0 {name=l67 lab=SHORT}
 C {lab_pin.sym} -130 330 0 1 {name=l68 lab=S1DB}
 C {lab_pin.sym} -130 300 0 1 {name=l69 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -150 400 0 0 {name=MI4N l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 400 0 0 {name=MI4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -130 370 0 1 {name=l70 lab=S1DB}
 C {lab_pin.sym} -170 400 0 0 {name=l71 lab=SHORT}
 C {lab_pin.sym} -130 430 0 1 {name=l72 lab=VSSD}
 C {lab_pin.sym} -130 400 0 1 {name=l73 lab=VSSD}
-T {long-channel: CONNECT waits for SHORT to open} -190 450 0 0 0.15 0.15 {}
+T {CONNECT waits for SHORT to open by two short inverters: a longer wait leaves the CONNECT kick on VH unsettled at 5.0 ns at slow} -190 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MI5P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l74 lab=VDDD}
 C {lab_pin.sym} -20 300 0 0 {name=l75 lab=S1DB}
@@ -115,12 +115,12 @@ C {lab_pin.sym} 20 370 0 1 {name=l78 lab=S1D}
 C {lab_pin.sym} -20 400 0 0 {name=l79 lab=S1DB}
 C {lab_pin.sym} 20 430 0 1 {name=l80 lab=VSSD}
 C {lab_pin.sym} 20 400 0 1 {name=l81 lab=VSSD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 250 0 0 {name=MN1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 250 0 0 {name=MN1P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 220 0 1 {name=l82 lab=VDDD}
 C {lab_pin.sym} 130 250 0 0 {name=l83 lab=RST}
 C {lab_pin.sym} 170 280 0 1 {name=l84 lab=NORM}
 C {lab_pin.sym} 170 250 0 1 {name=l85 lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 350 0 0 {name=MN2P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 350 0 0 {name=MN2P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 320 0 1 {name=l86 lab=NORM}
 C {lab_pin.sym} 130 350 0 0 {name=l87 lab=S1D}
 C {lab_pin.sym} 170 380 0 1 {name=l88 lab=CONN}
