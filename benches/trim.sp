@@ -1,23 +1,8 @@
-* trim: the trim DAC and the ladder over all 32 trim codes (rows trim_span_down, trim_span_up, trim_step)
-*
-* What it holds: himara_trimdac driving himara_ladder, as in the core. IREF is drawn out of the pin by a
-* 10 uA sink with a 20 Mohm output resistance (a real current source); each TRIM pin is driven from a
-* source at {vddd} or 0 through 1 kohm. The taps feed only preamp gates in the core, and VBP only the
-* preamps' tail gates; neither draws DC current, so this DC bench loads them with nothing.
-* What it prints (FS = V(TOP) - V(VSSA) at each code, middle = (FS(0) + FS(31))/2, DR-5):
-*   span_down_pct  (middle - FS(0)) / middle, %
-*   span_up_pct    (FS(31) - middle) / middle, %
-*   step_max_pct   largest FS(c+1) - FS(c) over the 31 steps, as a share of the middle, %
-*   step_min_pct   smallest step (negative would be a non-monotonic DAC)
-*   fs_mid_mv, fs0_mv, fs31_mv, tap_dev_max_uv (largest |V(Tk) - k/16 V(TOP)| at code 16)
-*   mirror_vsd_mv, casc_vsd_mv: least VSD of the fixed branch's unit mirror and cascode over the codes
-*   (headroom, DR-5); idd_ua: current from VDDA at code 31; iref_pin_mv: the IREF pin's voltage
-* Run alone: signoff sim signoff/himara.toml trim --corner tt
-.param vddd=1.2 riref=20Meg
+* trim: himara_trimdac into himara_ladder over the 32 trim codes
+.param riref=20Meg
 
-* The steps are 1 % of 0.4 V: 4 mV. ngspice's default tolerance (reltol 1e-3, and 1e-4 in the
-* configuration) leaves tens of uV of noise in each operating point, about 1 % of a step, which
-* step_max_pct would read as a real step error. A DC sweep is cheap, so solve it tightly.
+* Each step is 1 % of 0.4 V, about 4 mV. The configuration's reltol 1e-4 leaves tens of uV in each
+* operating point, which step_max_pct would read as a step error, so this sweep is solved tightly.
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 VDDA vdda 0 {vdd}
@@ -27,19 +12,20 @@ VSSA vssa 0 0
 IIREF iref 0 10u
 RIREF iref 0 {riref}
 
-* The trim code is a swept voltage; each bit is that code's binary digit at {vddd}, through 1 kohm.
+* TRIM[4:0]: the swept code's binary digits at VDDA through 1 kohm, as the core's benches drive them
 VCODE code 0 0
-BT0 t0s 0 V = {vddd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))
-BT1 t1s 0 V = {vddd}*(floor((v(code)+0.5)/2) - 2*floor(floor((v(code)+0.5)/2)/2))
-BT2 t2s 0 V = {vddd}*(floor((v(code)+0.5)/4) - 2*floor(floor((v(code)+0.5)/4)/2))
-BT3 t3s 0 V = {vddd}*(floor((v(code)+0.5)/8) - 2*floor(floor((v(code)+0.5)/8)/2))
-BT4 t4s 0 V = {vddd}*(floor((v(code)+0.5)/16) - 2*floor(floor((v(code)+0.5)/16)/2))
+BT0 t0s 0 V = {vdd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))
+BT1 t1s 0 V = {vdd}*(floor((v(code)+0.5)/2) - 2*floor(floor((v(code)+0.5)/2)/2))
+BT2 t2s 0 V = {vdd}*(floor((v(code)+0.5)/4) - 2*floor(floor((v(code)+0.5)/4)/2))
+BT3 t3s 0 V = {vdd}*(floor((v(code)+0.5)/8) - 2*floor(floor((v(code)+0.5)/8)/2))
+BT4 t4s 0 V = {vdd}*(floor((v(code)+0.5)/16) - 2*floor(floor((v(code)+0.5)/16)/2))
 RT0 t0s trim0 1k
 RT1 t1s trim1 1k
 RT2 t2s trim2 1k
 RT3 t3s trim3 1k
 RT4 t4s trim4 1k
 
+* the taps and VBP feed only gates in the core, so no DC load here
 XDAC vdda vssa iref trim4 trim3 trim2 trim1 trim0 top vbp himara_trimdac
 XLAD top t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vssa himara_ladder
 
@@ -59,7 +45,7 @@ let fs_mid_mv = mid * 1000
 let fs0_mv = fs[0] * 1000
 let fs31_mv = fs[31] * 1000
 let mirror_vsd_mv = vecmin(v(vdda) - v(xdac.x86)) * 1000
-let casc_vsd_mv = vecmin(v(xdac.x86) - v(top)) * 1000
+let casc_vsd_mv = vecmin(v(xdac.y86) - v(top)) * 1000
 let idd = -i(vdda)
 let idd_ua = idd[31] * 1e6
 let vir = v(iref)

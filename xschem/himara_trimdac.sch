@@ -6,10 +6,10 @@ V {}
 S {}
 E {}
 T {reference: 10 units of 2/2 um, 1 uA each from IREF = 10 uA} -380 -725 0 0 0.2 0.2 {}
-T {its cascode: the diode is taken through it,
-so XR sits where every branch's X sits} -380 -545 0 0 0.2 0.2 {}
-T {fixed 86 units, always to TOP} 20 -725 0 0 0.2 0.2 {}
-T {cascode 86 units (4/1 um each)} 20 -545 0 0 0.2 0.2 {}
+T {its cascode, 4/0.3 um in 2 fingers: the unit cascode's
+current density, so XR sits where every branch's X sits} -380 -545 0 0 0.2 0.2 {}
+T {fixed 86 units (258 devices of 2/2 um), always to TOP} 20 -725 0 0 0.2 0.2 {}
+T {cascode 86 units (1.2/0.3 um, 2 fingers, each)} 20 -545 0 0 0.2 0.2 {}
 T {bit 0: 1 unit(s)} 420 -725 0 0 0.2 0.2 {}
 T {cascode to TOP} 420 -545 0 0 0.2 0.2 {}
 T {cascode to dump} 680 -545 0 0 0.2 0.2 {}
@@ -25,29 +25,30 @@ T {cascode to dump} 2780 -545 0 0 0.2 0.2 {}
 T {bit 4: 16 unit(s)} 3220 -725 0 0 0.2 0.2 {}
 T {cascode to TOP} 3220 -545 0 0 0.2 0.2 {}
 T {cascode to dump} 3480 -545 0 0 0.2 0.2 {}
-T {2 units: 2 uA into the NMOS mirror} -380 -125 0 0 0.2 0.2 {}
-T {its cascode, as in every branch} -380 75 0 0 0.2 0.2 {}
+T {2 devices: 2 uA into the NMOS mirror} -380 -125 0 0 0.2 0.2 {}
+T {its cascode, 0.8/0.3 um: the unit cascodes' density} -380 75 0 0 0.2 0.2 {}
 T {NMOS mirror 0.4/5 um: strong inversion, so the
 VDS difference of MN1 and MN3 moves VBP's
 current by 2 % at most (weak inversion: 10 %)} -380 275 0 0 0.2 0.2 {}
 T {sinks 2 uA from MB} 20 275 0 0 0.2 0.2 {}
-T {weak diode: VC = VDDA - VSG(MB) holds
-the unit mirrors' VSD near 0.3 V} 20 75 0 0 0.2 0.2 {}
+T {diode 1/8 um at 2 uA: VC = VDDA - VSG(MB) splits
+the headroom evenly at slow, code 31: 0.28 V for
+the unit mirror, 0.29 V for the cascode, 10 mV for the switch} 20 75 0 0 0.2 0.2 {}
 T {sinks 10 uA from MPB} -380 475 0 0 0.2 0.2 {}
 T {tail bias diode: 10/0.5 um in 2 fingers of 5 um, 10 uA;
 a tail of 80/0.5 um in 16 such fingers carries about 80 uA} 20 475 0 0 0.2 0.2 {}
 T {VBP decoupling to VDDA, about 1 pF} -780 640 0 0 0.2 0.2 {}
 T {wire: TOP line to the ladder, about 50 um} -880 790 0 0 0.2 0.2 {}
-T {wire: mirror gate line across 127 units} -630 790 0 0 0.2 0.2 {}
+T {wire: mirror gate line across 361 devices} -630 790 0 0 0.2 0.2 {}
 T {wire: cascode gate line} -380 790 0 0 0.2 0.2 {}
 T {wire: tail bias line along 15 slices, about 450 um} -130 790 0 0 0.2 0.2 {}
-T {himara_trimdac: 5-bit full-scale trim. IREF (10 uA, drawn out of the pin by the bench) flows through the reference diode MR, taken through its cascode MRC,} -900 -1250 0 0 0.25 0.25 {}
-T {so one unit u = IREF/10 = 1 uA. Every branch is made of the same unit devices: fixed 86 u to TOP, and 1, 2, 4, 8, 16 u steered by TRIM[4:0].} -900 -1222 0 0 0.25 0.25 {}
-T {Full scale FS(c) = (86 + c) u x R_ladder. Middle = (FS(0)+FS(31))/2 = 101.5 u; step = 1/101.5 = 0.985 %; span +-15.5/101.5 = +-15.27 % (DR-5).} -900 -1194 0 0 0.25 0.25 {}
-T {Steering is by the cascodes: each bit's mirror MUb feeds two cascodes, MTb to TOP and MDb to the dump (VSSA). The one that is on has its gate at VC,} -900 -1166 0 0 0.25 0.25 {}
-T {the other at VDDA (inverters whose low rail is VC). So the mirror's VSD is held by the same VC in both states: matched Vds, and no switch in series} -900 -1138 0 0 0.25 0.25 {}
-T {with TOP. Unit mirror 2/2 um (gm/Id about 11: moderate inversion, long L for output resistance and matching), unit cascode 4/1 um (gm/Id about 18).} -900 -1110 0 0 0.25 0.25 {}
-T {Headroom at slow (1.08 V, -20 C, rppd wcs), code 31: TOP about 0.50 V, unit mirror VSD about 0.28 V, cascode VSD about 0.30 V (trim bench prints them).} -900 -1082 0 0 0.25 0.25 {}
+T {himara_trimdac: 5-bit full-scale trim. One unit u = 3 uA is three devices of 2/2 um at the current density of the reference diode MR (10 devices, IREF = 10 uA), taken through its cascode MRC.} -900 -1250 0 0 0.25 0.25 {}
+T {Every branch is made of whole units: fixed 86 u to TOP, and 1, 2, 4, 8, 16 u steered by TRIM[4:0].} -900 -1222 0 0 0.25 0.25 {}
+T {Full scale FS(c) = (86 + c) u x R_ladder. Middle = (FS(0)+FS(31))/2 = 101.5 u; step = 1/101.5 = 0.985 %; span +-15.5/101.5 = +-15.27 %.} -900 -1194 0 0 0.25 0.25 {}
+T {Steering is by PMOS switches under the cascodes: each bit's mirror MUb feeds MSTb toward TOP and MSDb toward the dump (VSSA), the one that is on with its gate at VSSA, the other at VDDA.} -900 -1166 0 0 0.25 0.25 {}
+T {Every cascode gate stays at VC, so a TRIM change dumps no charge into VC: TOP is within 0.25 mV of its new value 20 ns after a step of up to 16 codes (the trim search changes TRIM within one transient). The always-on copies match every mirror's VSD,} -900 -1138 0 0 0.25 0.25 {}
+T {and the switches (2/0.13 um a unit, about 10 mV) sit behind the cascodes. Unit mirror 2/2 um (moderate inversion, long L for output resistance and matching). The cascodes' drains load TOP, so they run at 2.5 uA per um of width (1.2/0.3 um a unit), and their} -900 -1110 0 0 0.25 0.25 {}
+T {117 drains put about 0.14 pF on TOP at 100 MHz (0.35 pF at 4/1 um). Headroom at slow (1.08 V, -20 C, rppd wcs), code 31: TOP 0.50 V, unit mirror VSD 0.28 V and cascode VSD 0.29 V, 0.13 and 0.14 V above Vdsat (trim bench).} -900 -1082 0 0 0.25 0.25 {}
 T {VBP: tail bias for the 15 preamps, from its own diode MPB (10/0.5 um, 2 fingers of 5 um, 10 uA), fed by an NMOS mirror, so the tails' kicks do not} -900 -1054 0 0 0.25 0.25 {}
 T {reach the mirror gate IREF. A tail of 80/0.5 um in 16 fingers of 5 um carries about 80 uA. All PMOS bodies on VDDA, NMOS bodies on VSSA.} -900 -1026 0 0 0.25 0.25 {}
 C {iopin.sym} -900 -900 0 0 {name=p1 lab=VDDA}
@@ -76,25 +77,25 @@ C {lab_pin.sym} -480 -760 0 1 {name=l13 sig_type=std_logic lab=VDDA}
 N -480 -700 -440 -700 {lab=VDDA}
 C {lab_pin.sym} -440 -700 0 1 {name=l14 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -520 0 0 {name=MRC
-l=1u
+l=0.3u
 w=4u
-ng=1
-m=10
+ng=2
+m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 N -520 -520 -550 -520 {lab=VC}
 C {lab_pin.sym} -550 -520 0 0 {name=l15 sig_type=std_logic lab=VC}
 N -480 -490 -480 -460 {lab=IREF}
 C {lab_pin.sym} -480 -460 0 1 {name=l16 sig_type=std_logic lab=IREF}
-N -480 -550 -480 -580 {lab=XR}
-C {lab_pin.sym} -480 -580 0 1 {name=l17 sig_type=std_logic lab=XR}
+N -480 -550 -480 -580 {lab=YR}
+C {lab_pin.sym} -480 -580 0 1 {name=l17 sig_type=std_logic lab=YR}
 N -480 -520 -440 -520 {lab=VDDA}
 C {lab_pin.sym} -440 -520 0 1 {name=l18 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -700 0 0 {name=M86
 l=2u
 w=2u
 ng=1
-m=86
+m=258
 model=sg13_lv_pmos
 spiceprefix=X}
 N -120 -700 -150 -700 {lab=IREF}
@@ -106,9 +107,9 @@ C {lab_pin.sym} -80 -760 0 1 {name=l21 sig_type=std_logic lab=VDDA}
 N -80 -700 -40 -700 {lab=VDDA}
 C {lab_pin.sym} -40 -700 0 1 {name=l22 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -520 0 0 {name=MC86
-l=1u
-w=4u
-ng=1
+l=0.3u
+w=1.2u
+ng=2
 m=86
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -116,15 +117,15 @@ N -120 -520 -150 -520 {lab=VC}
 C {lab_pin.sym} -150 -520 0 0 {name=l23 sig_type=std_logic lab=VC}
 N -80 -490 -80 -460 {lab=TOP}
 C {lab_pin.sym} -80 -460 0 1 {name=l24 sig_type=std_logic lab=TOP}
-N -80 -550 -80 -580 {lab=X86}
-C {lab_pin.sym} -80 -580 0 1 {name=l25 sig_type=std_logic lab=X86}
+N -80 -550 -80 -580 {lab=Y86}
+C {lab_pin.sym} -80 -580 0 1 {name=l25 sig_type=std_logic lab=Y86}
 N -80 -520 -40 -520 {lab=VDDA}
 C {lab_pin.sym} -40 -520 0 1 {name=l26 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -700 0 0 {name=MU0
 l=2u
 w=2u
 ng=1
-m=1
+m=3
 model=sg13_lv_pmos
 spiceprefix=X}
 N 280 -700 250 -700 {lab=IREF}
@@ -136,33 +137,33 @@ C {lab_pin.sym} 320 -760 0 1 {name=l29 sig_type=std_logic lab=VDDA}
 N 320 -700 360 -700 {lab=VDDA}
 C {lab_pin.sym} 360 -700 0 1 {name=l30 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -520 0 0 {name=MT0
-l=1u
-w=4u
-ng=1
+l=0.3u
+w=1.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 280 -520 250 -520 {lab=GT0}
-C {lab_pin.sym} 250 -520 0 0 {name=l31 sig_type=std_logic lab=GT0}
+N 280 -520 250 -520 {lab=VC}
+C {lab_pin.sym} 250 -520 0 0 {name=l31 sig_type=std_logic lab=VC}
 N 320 -490 320 -460 {lab=TOP}
 C {lab_pin.sym} 320 -460 0 1 {name=l32 sig_type=std_logic lab=TOP}
-N 320 -550 320 -580 {lab=X0}
-C {lab_pin.sym} 320 -580 0 1 {name=l33 sig_type=std_logic lab=X0}
+N 320 -550 320 -580 {lab=YT0}
+C {lab_pin.sym} 320 -580 0 1 {name=l33 sig_type=std_logic lab=YT0}
 N 320 -520 360 -520 {lab=VDDA}
 C {lab_pin.sym} 360 -520 0 1 {name=l34 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -520 0 0 {name=MD0
-l=1u
-w=4u
-ng=1
+l=0.3u
+w=1.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-N 540 -520 510 -520 {lab=GD0}
-C {lab_pin.sym} 510 -520 0 0 {name=l35 sig_type=std_logic lab=GD0}
+N 540 -520 510 -520 {lab=VC}
+C {lab_pin.sym} 510 -520 0 0 {name=l35 sig_type=std_logic lab=VC}
 N 580 -490 580 -460 {lab=VSSA}
 C {lab_pin.sym} 580 -460 0 1 {name=l36 sig_type=std_logic lab=VSSA}
-N 580 -550 580 -580 {lab=X0}
-C {lab_pin.sym} 580 -580 0 1 {name=l37 sig_type=std_logic lab=X0}
+N 580 -550 580 -580 {lab=YD0}
+C {lab_pin.sym} 580 -580 0 1 {name=l37 sig_type=std_logic lab=YD0}
 N 580 -520 620 -520 {lab=VDDA}
 C {lab_pin.sym} 620 -520 0 1 {name=l38 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MI0P
@@ -251,8 +252,8 @@ N 280 200 250 200 {lab=P0}
 C {lab_pin.sym} 250 200 0 0 {name=l59 sig_type=std_logic lab=P0}
 N 320 170 320 140 {lab=GT0}
 C {lab_pin.sym} 320 140 0 1 {name=l60 sig_type=std_logic lab=GT0}
-N 320 230 320 260 {lab=VC}
-C {lab_pin.sym} 320 260 0 1 {name=l61 sig_type=std_logic lab=VC}
+N 320 230 320 260 {lab=VSSA}
+C {lab_pin.sym} 320 260 0 1 {name=l61 sig_type=std_logic lab=VSSA}
 N 320 200 360 200 {lab=VSSA}
 C {lab_pin.sym} 360 200 0 1 {name=l62 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 50 0 0 {name=MGD0P
@@ -281,15 +282,15 @@ N 540 200 510 200 {lab=N0}
 C {lab_pin.sym} 510 200 0 0 {name=l67 sig_type=std_logic lab=N0}
 N 580 170 580 140 {lab=GD0}
 C {lab_pin.sym} 580 140 0 1 {name=l68 sig_type=std_logic lab=GD0}
-N 580 230 580 260 {lab=VC}
-C {lab_pin.sym} 580 260 0 1 {name=l69 sig_type=std_logic lab=VC}
+N 580 230 580 260 {lab=VSSA}
+C {lab_pin.sym} 580 260 0 1 {name=l69 sig_type=std_logic lab=VSSA}
 N 580 200 620 200 {lab=VSSA}
 C {lab_pin.sym} 620 200 0 1 {name=l70 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MU1
 l=2u
 w=2u
 ng=1
-m=2
+m=6
 model=sg13_lv_pmos
 spiceprefix=X}
 N 980 -700 950 -700 {lab=IREF}
@@ -301,33 +302,33 @@ C {lab_pin.sym} 1020 -760 0 1 {name=l73 sig_type=std_logic lab=VDDA}
 N 1020 -700 1060 -700 {lab=VDDA}
 C {lab_pin.sym} 1060 -700 0 1 {name=l74 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -520 0 0 {name=MT1
-l=1u
-w=4u
-ng=1
+l=0.3u
+w=1.2u
+ng=2
 m=2
 model=sg13_lv_pmos
 spiceprefix=X}
-N 980 -520 950 -520 {lab=GT1}
-C {lab_pin.sym} 950 -520 0 0 {name=l75 sig_type=std_logic lab=GT1}
+N 980 -520 950 -520 {lab=VC}
+C {lab_pin.sym} 950 -520 0 0 {name=l75 sig_type=std_logic lab=VC}
 N 1020 -490 1020 -460 {lab=TOP}
 C {lab_pin.sym} 1020 -460 0 1 {name=l76 sig_type=std_logic lab=TOP}
-N 1020 -550 1020 -580 {lab=X1}
-C {lab_pin.sym} 1020 -580 0 1 {name=l77 sig_type=std_logic lab=X1}
+N 1020 -550 1020 -580 {lab=YT1}
+C {lab_pin.sym} 1020 -580 0 1 {name=l77 sig_type=std_logic lab=YT1}
 N 1020 -520 1060 -520 {lab=VDDA}
 C {lab_pin.sym} 1060 -520 0 1 {name=l78 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -520 0 0 {name=MD1
-l=1u
-w=4u
-ng=1
+l=0.3u
+w=1.2u
+ng=2
 m=2
 model=sg13_lv_pmos
 spiceprefix=X}
-N 1240 -520 1210 -520 {lab=GD1}
-C {lab_pin.sym} 1210 -520 0 0 {name=l79 sig_type=std_logic lab=GD1}
+N 1240 -520 1210 -520 {lab=VC}
+C {lab_pin.sym} 1210 -520 0 0 {name=l79 sig_type=std_logic lab=VC}
 N 1280 -490 1280 -460 {lab=VSSA}
 C {lab_pin.sym} 1280 -460 0 1 {name=l80 sig_type=std_logic lab=VSSA}
-N 1280 -550 1280 -580 {lab=X1}
-C {lab_pin.sym} 1280 -580 0 1 {name=l81 sig_type=std_logic lab=X1}
+N 1280 -550 1280 -580 {lab=YD1}
+C {lab_pin.sym} 1280 -580 0 1 {name=l81 sig_type=std_logic lab=YD1}
 N 1280 -520 1320 -520 {lab=VDDA}
 C {lab_pin.sym} 1320 -520 0 1 {name=l82 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MI1P
@@ -416,8 +417,8 @@ N 980 200 950 200 {lab=P1}
 C {lab_pin.sym} 950 200 0 0 {name=l103 sig_type=std_logic lab=P1}
 N 1020 170 1020 140 {lab=GT1}
 C {lab_pin.sym} 1020 140 0 1 {name=l104 sig_type=std_logic lab=GT1}
-N 1020 230 1020 260 {lab=VC}
-C {lab_pin.sym} 1020 260 0 1 {name=l105 sig_type=std_logic lab=VC}
+N 1020 230 1020 260 {lab=VSSA}
+C {lab_pin.sym} 1020 260 0 1 {name=l105 sig_type=std_logic lab=VSSA}
 N 1020 200 1060 200 {lab=VSSA}
 C {lab_pin.sym} 1060 200 0 1 {name=l106 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 50 0 0 {name=MGD1P
@@ -446,15 +447,15 @@ N 1240 200 1210 200 {lab=N1}
 C {lab_pin.sym} 1210 200 0 0 {name=l111 sig_type=std_logic lab=N1}
 N 1280 170 1280 140 {lab=GD1}
 C {lab_pin.sym} 1280 140 0 1 {name=l112 sig_type=std_logic lab=GD1}
-N 1280 230 1280 260 {lab=VC}
-C {lab_pin.sym} 1280 260 0 1 {name=l113 sig_type=std_logic lab=VC}
+N 1280 230 1280 260 {lab=VSSA}
+C {lab_pin.sym} 1280 260 0 1 {name=l113 sig_type=std_logic lab=VSSA}
 N 1280 200 1320 200 {lab=VSSA}
 C {lab_pin.sym} 1320 200 0 1 {name=l114 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -700 0 0 {name=MU2
 l=2u
 w=2u
 ng=1
-m=4
+m=12
 model=sg13_lv_pmos
 spiceprefix=X}
 N 1680 -700 1650 -700 {lab=IREF}
@@ -466,33 +467,33 @@ C {lab_pin.sym} 1720 -760 0 1 {name=l117 sig_type=std_logic lab=VDDA}
 N 1720 -700 1760 -700 {lab=VDDA}
 C {lab_pin.sym} 1760 -700 0 1 {name=l118 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -520 0 0 {name=MT2
-l=1u
-w=4u
-ng=1
+l=0.3u
+w=1.2u
+ng=2
 m=4
 model=sg13_lv_pmos
 spiceprefix=X}
-N 1680 -520 1650 -520 {lab=GT2}
-C {lab_pin.sym} 1650 -520 0 0 {name=l119 sig_type=std_logic lab=GT2}
+N 1680 -520 1650 -520 {lab=VC}
+C {lab_pin.sym} 1650 -520 0 0 {name=l119 sig_type=std_logic lab=VC}
 N 1720 -490 1720 -460 {lab=TOP}
 C {lab_pin.sym} 1720 -460 0 1 {name=l120 sig_type=std_logic lab=TOP}
-N 1720 -550 1720 -580 {lab=X2}
-C {lab_pin.sym} 1720 -580 0 1 {name=l121 sig_type=std_logic lab=X2}
+N 1720 -550 1720 -580 {lab=YT2}
+C {lab_pin.sym} 1720 -580 0 1 {name=l121 sig_type=std_logic lab=YT2}
 N 1720 -520 1760 -520 {lab=VDDA}
 C {lab_pin.sym} 1760 -520 0 1 {name=l122 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -520 0 0 {name=MD2
-l=1u
-w=4u
-ng=1
+l=0.3u
+w=1.2u
+ng=2
 m=4
 model=sg13_lv_pmos
 spiceprefix=X}
-N 1940 -520 1910 -520 {lab=GD2}
-C {lab_pin.sym} 1910 -520 0 0 {name=l123 sig_type=std_logic lab=GD2}
+N 1940 -520 1910 -520 {lab=VC}
+C {lab_pin.sym} 1910 -520 0 0 {name=l123 sig_type=std_logic lab=VC}
 N 1980 -490 1980 -460 {lab=VSSA}
 C {lab_pin.sym} 1980 -460 0 1 {name=l124 sig_type=std_logic lab=VSSA}
-N 1980 -550 1980 -580 {lab=X2}
-C {lab_pin.sym} 1980 -580 0 1 {name=l125 sig_type=std_logic lab=X2}
+N 1980 -550 1980 -580 {lab=YD2}
+C {lab_pin.sym} 1980 -580 0 1 {name=l125 sig_type=std_logic lab=YD2}
 N 1980 -520 2020 -520 {lab=VDDA}
 C {lab_pin.sym} 2020 -520 0 1 {name=l126 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MI2P
@@ -581,8 +582,8 @@ N 1680 200 1650 200 {lab=P2}
 C {lab_pin.sym} 1650 200 0 0 {name=l147 sig_type=std_logic lab=P2}
 N 1720 170 1720 140 {lab=GT2}
 C {lab_pin.sym} 1720 140 0 1 {name=l148 sig_type=std_logic lab=GT2}
-N 1720 230 1720 260 {lab=VC}
-C {lab_pin.sym} 1720 260 0 1 {name=l149 sig_type=std_logic lab=VC}
+N 1720 230 1720 260 {lab=VSSA}
+C {lab_pin.sym} 1720 260 0 1 {name=l149 sig_type=std_logic lab=VSSA}
 N 1720 200 1760 200 {lab=VSSA}
 C {lab_pin.sym} 1760 200 0 1 {name=l150 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 50 0 0 {name=MGD2P
@@ -611,15 +612,15 @@ N 1940 200 1910 200 {lab=N2}
 C {lab_pin.sym} 1910 200 0 0 {name=l155 sig_type=std_logic lab=N2}
 N 1980 170 1980 140 {lab=GD2}
 C {lab_pin.sym} 1980 140 0 1 {name=l156 sig_type=std_logic lab=GD2}
-N 1980 230 1980 260 {lab=VC}
-C {lab_pin.sym} 1980 260 0 1 {name=l157 sig_type=std_logic lab=VC}
+N 1980 230 1980 260 {lab=VSSA}
+C {lab_pin.sym} 1980 260 0 1 {name=l157 sig_type=std_logic lab=VSSA}
 N 1980 200 2020 200 {lab=VSSA}
 C {lab_pin.sym} 2020 200 0 1 {name=l158 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=MU3
 l=2u
 w=2u
 ng=1
-m=8
+m=24
 model=sg13_lv_pmos
 spiceprefix=X}
 N 2380 -700 2350 -700 {lab=IREF}
@@ -631,33 +632,33 @@ C {lab_pin.sym} 2420 -760 0 1 {name=l161 sig_type=std_logic lab=VDDA}
 N 2420 -700 2460 -700 {lab=VDDA}
 C {lab_pin.sym} 2460 -700 0 1 {name=l162 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -520 0 0 {name=MT3
-l=1u
-w=4u
-ng=1
+l=0.3u
+w=1.2u
+ng=2
 m=8
 model=sg13_lv_pmos
 spiceprefix=X}
-N 2380 -520 2350 -520 {lab=GT3}
-C {lab_pin.sym} 2350 -520 0 0 {name=l163 sig_type=std_logic lab=GT3}
+N 2380 -520 2350 -520 {lab=VC}
+C {lab_pin.sym} 2350 -520 0 0 {name=l163 sig_type=std_logic lab=VC}
 N 2420 -490 2420 -460 {lab=TOP}
 C {lab_pin.sym} 2420 -460 0 1 {name=l164 sig_type=std_logic lab=TOP}
-N 2420 -550 2420 -580 {lab=X3}
-C {lab_pin.sym} 2420 -580 0 1 {name=l165 sig_type=std_logic lab=X3}
+N 2420 -550 2420 -580 {lab=YT3}
+C {lab_pin.sym} 2420 -580 0 1 {name=l165 sig_type=std_logic lab=YT3}
 N 2420 -520 2460 -520 {lab=VDDA}
 C {lab_pin.sym} 2460 -520 0 1 {name=l166 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2660 -520 0 0 {name=MD3
-l=1u
-w=4u
-ng=1
+l=0.3u
+w=1.2u
+ng=2
 m=8
 model=sg13_lv_pmos
 spiceprefix=X}
-N 2640 -520 2610 -520 {lab=GD3}
-C {lab_pin.sym} 2610 -520 0 0 {name=l167 sig_type=std_logic lab=GD3}
+N 2640 -520 2610 -520 {lab=VC}
+C {lab_pin.sym} 2610 -520 0 0 {name=l167 sig_type=std_logic lab=VC}
 N 2680 -490 2680 -460 {lab=VSSA}
 C {lab_pin.sym} 2680 -460 0 1 {name=l168 sig_type=std_logic lab=VSSA}
-N 2680 -550 2680 -580 {lab=X3}
-C {lab_pin.sym} 2680 -580 0 1 {name=l169 sig_type=std_logic lab=X3}
+N 2680 -550 2680 -580 {lab=YD3}
+C {lab_pin.sym} 2680 -580 0 1 {name=l169 sig_type=std_logic lab=YD3}
 N 2680 -520 2720 -520 {lab=VDDA}
 C {lab_pin.sym} 2720 -520 0 1 {name=l170 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MI3P
@@ -746,8 +747,8 @@ N 2380 200 2350 200 {lab=P3}
 C {lab_pin.sym} 2350 200 0 0 {name=l191 sig_type=std_logic lab=P3}
 N 2420 170 2420 140 {lab=GT3}
 C {lab_pin.sym} 2420 140 0 1 {name=l192 sig_type=std_logic lab=GT3}
-N 2420 230 2420 260 {lab=VC}
-C {lab_pin.sym} 2420 260 0 1 {name=l193 sig_type=std_logic lab=VC}
+N 2420 230 2420 260 {lab=VSSA}
+C {lab_pin.sym} 2420 260 0 1 {name=l193 sig_type=std_logic lab=VSSA}
 N 2420 200 2460 200 {lab=VSSA}
 C {lab_pin.sym} 2460 200 0 1 {name=l194 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2660 50 0 0 {name=MGD3P
@@ -776,15 +777,15 @@ N 2640 200 2610 200 {lab=N3}
 C {lab_pin.sym} 2610 200 0 0 {name=l199 sig_type=std_logic lab=N3}
 N 2680 170 2680 140 {lab=GD3}
 C {lab_pin.sym} 2680 140 0 1 {name=l200 sig_type=std_logic lab=GD3}
-N 2680 230 2680 260 {lab=VC}
-C {lab_pin.sym} 2680 260 0 1 {name=l201 sig_type=std_logic lab=VC}
+N 2680 230 2680 260 {lab=VSSA}
+C {lab_pin.sym} 2680 260 0 1 {name=l201 sig_type=std_logic lab=VSSA}
 N 2680 200 2720 200 {lab=VSSA}
 C {lab_pin.sym} 2720 200 0 1 {name=l202 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -700 0 0 {name=MU4
 l=2u
 w=2u
 ng=1
-m=16
+m=48
 model=sg13_lv_pmos
 spiceprefix=X}
 N 3080 -700 3050 -700 {lab=IREF}
@@ -796,33 +797,33 @@ C {lab_pin.sym} 3120 -760 0 1 {name=l205 sig_type=std_logic lab=VDDA}
 N 3120 -700 3160 -700 {lab=VDDA}
 C {lab_pin.sym} 3160 -700 0 1 {name=l206 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -520 0 0 {name=MT4
-l=1u
-w=4u
-ng=1
+l=0.3u
+w=1.2u
+ng=2
 m=16
 model=sg13_lv_pmos
 spiceprefix=X}
-N 3080 -520 3050 -520 {lab=GT4}
-C {lab_pin.sym} 3050 -520 0 0 {name=l207 sig_type=std_logic lab=GT4}
+N 3080 -520 3050 -520 {lab=VC}
+C {lab_pin.sym} 3050 -520 0 0 {name=l207 sig_type=std_logic lab=VC}
 N 3120 -490 3120 -460 {lab=TOP}
 C {lab_pin.sym} 3120 -460 0 1 {name=l208 sig_type=std_logic lab=TOP}
-N 3120 -550 3120 -580 {lab=X4}
-C {lab_pin.sym} 3120 -580 0 1 {name=l209 sig_type=std_logic lab=X4}
+N 3120 -550 3120 -580 {lab=YT4}
+C {lab_pin.sym} 3120 -580 0 1 {name=l209 sig_type=std_logic lab=YT4}
 N 3120 -520 3160 -520 {lab=VDDA}
 C {lab_pin.sym} 3160 -520 0 1 {name=l210 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -520 0 0 {name=MD4
-l=1u
-w=4u
-ng=1
+l=0.3u
+w=1.2u
+ng=2
 m=16
 model=sg13_lv_pmos
 spiceprefix=X}
-N 3340 -520 3310 -520 {lab=GD4}
-C {lab_pin.sym} 3310 -520 0 0 {name=l211 sig_type=std_logic lab=GD4}
+N 3340 -520 3310 -520 {lab=VC}
+C {lab_pin.sym} 3310 -520 0 0 {name=l211 sig_type=std_logic lab=VC}
 N 3380 -490 3380 -460 {lab=VSSA}
 C {lab_pin.sym} 3380 -460 0 1 {name=l212 sig_type=std_logic lab=VSSA}
-N 3380 -550 3380 -580 {lab=X4}
-C {lab_pin.sym} 3380 -580 0 1 {name=l213 sig_type=std_logic lab=X4}
+N 3380 -550 3380 -580 {lab=YD4}
+C {lab_pin.sym} 3380 -580 0 1 {name=l213 sig_type=std_logic lab=YD4}
 N 3380 -520 3420 -520 {lab=VDDA}
 C {lab_pin.sym} 3420 -520 0 1 {name=l214 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -300 0 0 {name=MI4P
@@ -911,8 +912,8 @@ N 3080 200 3050 200 {lab=P4}
 C {lab_pin.sym} 3050 200 0 0 {name=l235 sig_type=std_logic lab=P4}
 N 3120 170 3120 140 {lab=GT4}
 C {lab_pin.sym} 3120 140 0 1 {name=l236 sig_type=std_logic lab=GT4}
-N 3120 230 3120 260 {lab=VC}
-C {lab_pin.sym} 3120 260 0 1 {name=l237 sig_type=std_logic lab=VC}
+N 3120 230 3120 260 {lab=VSSA}
+C {lab_pin.sym} 3120 260 0 1 {name=l237 sig_type=std_logic lab=VSSA}
 N 3120 200 3160 200 {lab=VSSA}
 C {lab_pin.sym} 3160 200 0 1 {name=l238 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3360 50 0 0 {name=MGD4P
@@ -941,8 +942,8 @@ N 3340 200 3310 200 {lab=N4}
 C {lab_pin.sym} 3310 200 0 0 {name=l243 sig_type=std_logic lab=N4}
 N 3380 170 3380 140 {lab=GD4}
 C {lab_pin.sym} 3380 140 0 1 {name=l244 sig_type=std_logic lab=GD4}
-N 3380 230 3380 260 {lab=VC}
-C {lab_pin.sym} 3380 260 0 1 {name=l245 sig_type=std_logic lab=VC}
+N 3380 230 3380 260 {lab=VSSA}
+C {lab_pin.sym} 3380 260 0 1 {name=l245 sig_type=std_logic lab=VSSA}
 N 3380 200 3420 200 {lab=VSSA}
 C {lab_pin.sym} 3420 200 0 1 {name=l246 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -100 0 0 {name=MBP
@@ -961,18 +962,18 @@ C {lab_pin.sym} -480 -160 0 1 {name=l249 sig_type=std_logic lab=VDDA}
 N -480 -100 -440 -100 {lab=VDDA}
 C {lab_pin.sym} -440 -100 0 1 {name=l250 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 100 0 0 {name=MBPC
-l=1u
-w=4u
-ng=1
-m=2
+l=0.3u
+w=0.8u
+ng=2
+m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 N -520 100 -550 100 {lab=VC}
 C {lab_pin.sym} -550 100 0 0 {name=l251 sig_type=std_logic lab=VC}
 N -480 130 -480 160 {lab=NB}
 C {lab_pin.sym} -480 160 0 1 {name=l252 sig_type=std_logic lab=NB}
-N -480 70 -480 40 {lab=XBP}
-C {lab_pin.sym} -480 40 0 1 {name=l253 sig_type=std_logic lab=XBP}
+N -480 70 -480 40 {lab=YBP}
+C {lab_pin.sym} -480 40 0 1 {name=l253 sig_type=std_logic lab=YBP}
 N -480 100 -440 100 {lab=VDDA}
 C {lab_pin.sym} -440 100 0 1 {name=l254 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 300 0 0 {name=MN1
@@ -1006,7 +1007,7 @@ C {lab_pin.sym} -80 360 0 1 {name=l261 sig_type=std_logic lab=VSSA}
 N -80 300 -40 300 {lab=VSSA}
 C {lab_pin.sym} -40 300 0 1 {name=l262 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 100 0 0 {name=MB
-l=4u
+l=8u
 w=1u
 ng=1
 m=1
@@ -1070,7 +1071,7 @@ N -900 830 -900 860 {lab=VSSA}
 C {lab_pin.sym} -900 860 0 1 {name=l278 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} -650 800 0 0 {name=CWIREF
 model=cparasitic
-C=10f
+C=30f
 spiceprefix=X}
 N -650 770 -650 740 {lab=IREF}
 C {lab_pin.sym} -650 740 0 1 {name=l279 sig_type=std_logic lab=IREF}
@@ -1092,3 +1093,218 @@ N -150 770 -150 740 {lab=VBP}
 C {lab_pin.sym} -150 740 0 1 {name=l283 sig_type=std_logic lab=VBP}
 N -150 830 -150 860 {lab=VDDA}
 C {lab_pin.sym} -150 860 0 1 {name=l284 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/cap_cmim.sym} -300 650 0 0 {name=CVC
+model=cap_cmim
+w=36.5e-6
+l=36.5e-6
+m=1
+spiceprefix=X}
+N -300 620 -300 590 {lab=VDDA}
+C {lab_pin.sym} -300 590 0 1 {name=l285 sig_type=std_logic lab=VDDA}
+N -300 680 -300 710 {lab=VC}
+C {lab_pin.sym} -300 710 0 1 {name=l286 sig_type=std_logic lab=VC}
+T {VC decoupling to VDDA, 2 pF: the cascode gates then stay put when the
+preamps kick TOP, so the mirrors' drains do not follow TOP back into it} -280 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=MST0
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 280 -900 250 -900 {lab=GT0}
+C {lab_pin.sym} 250 -900 0 0 {name=l287 sig_type=std_logic lab=GT0}
+N 320 -870 320 -840 {lab=YT0}
+C {lab_pin.sym} 320 -840 0 1 {name=l288 sig_type=std_logic lab=YT0}
+N 320 -930 320 -960 {lab=X0}
+C {lab_pin.sym} 320 -960 0 1 {name=l289 sig_type=std_logic lab=X0}
+N 320 -900 360 -900 {lab=VDDA}
+C {lab_pin.sym} 360 -900 0 1 {name=l290 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -900 0 0 {name=MSD0
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 540 -900 510 -900 {lab=GD0}
+C {lab_pin.sym} 510 -900 0 0 {name=l291 sig_type=std_logic lab=GD0}
+N 580 -870 580 -840 {lab=YD0}
+C {lab_pin.sym} 580 -840 0 1 {name=l292 sig_type=std_logic lab=YD0}
+N 580 -930 580 -960 {lab=X0}
+C {lab_pin.sym} 580 -960 0 1 {name=l293 sig_type=std_logic lab=X0}
+N 580 -900 620 -900 {lab=VDDA}
+C {lab_pin.sym} 620 -900 0 1 {name=l294 sig_type=std_logic lab=VDDA}
+T {switch to TOP, 1 unit(s)} 320 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -900 0 0 {name=MST1
+l=0.13u
+w=2u
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X}
+N 980 -900 950 -900 {lab=GT1}
+C {lab_pin.sym} 950 -900 0 0 {name=l295 sig_type=std_logic lab=GT1}
+N 1020 -870 1020 -840 {lab=YT1}
+C {lab_pin.sym} 1020 -840 0 1 {name=l296 sig_type=std_logic lab=YT1}
+N 1020 -930 1020 -960 {lab=X1}
+C {lab_pin.sym} 1020 -960 0 1 {name=l297 sig_type=std_logic lab=X1}
+N 1020 -900 1060 -900 {lab=VDDA}
+C {lab_pin.sym} 1060 -900 0 1 {name=l298 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -900 0 0 {name=MSD1
+l=0.13u
+w=2u
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X}
+N 1240 -900 1210 -900 {lab=GD1}
+C {lab_pin.sym} 1210 -900 0 0 {name=l299 sig_type=std_logic lab=GD1}
+N 1280 -870 1280 -840 {lab=YD1}
+C {lab_pin.sym} 1280 -840 0 1 {name=l300 sig_type=std_logic lab=YD1}
+N 1280 -930 1280 -960 {lab=X1}
+C {lab_pin.sym} 1280 -960 0 1 {name=l301 sig_type=std_logic lab=X1}
+N 1280 -900 1320 -900 {lab=VDDA}
+C {lab_pin.sym} 1320 -900 0 1 {name=l302 sig_type=std_logic lab=VDDA}
+T {switch to TOP, 2 unit(s)} 1020 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -900 0 0 {name=MST2
+l=0.13u
+w=2u
+ng=1
+m=4
+model=sg13_lv_pmos
+spiceprefix=X}
+N 1680 -900 1650 -900 {lab=GT2}
+C {lab_pin.sym} 1650 -900 0 0 {name=l303 sig_type=std_logic lab=GT2}
+N 1720 -870 1720 -840 {lab=YT2}
+C {lab_pin.sym} 1720 -840 0 1 {name=l304 sig_type=std_logic lab=YT2}
+N 1720 -930 1720 -960 {lab=X2}
+C {lab_pin.sym} 1720 -960 0 1 {name=l305 sig_type=std_logic lab=X2}
+N 1720 -900 1760 -900 {lab=VDDA}
+C {lab_pin.sym} 1760 -900 0 1 {name=l306 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -900 0 0 {name=MSD2
+l=0.13u
+w=2u
+ng=1
+m=4
+model=sg13_lv_pmos
+spiceprefix=X}
+N 1940 -900 1910 -900 {lab=GD2}
+C {lab_pin.sym} 1910 -900 0 0 {name=l307 sig_type=std_logic lab=GD2}
+N 1980 -870 1980 -840 {lab=YD2}
+C {lab_pin.sym} 1980 -840 0 1 {name=l308 sig_type=std_logic lab=YD2}
+N 1980 -930 1980 -960 {lab=X2}
+C {lab_pin.sym} 1980 -960 0 1 {name=l309 sig_type=std_logic lab=X2}
+N 1980 -900 2020 -900 {lab=VDDA}
+C {lab_pin.sym} 2020 -900 0 1 {name=l310 sig_type=std_logic lab=VDDA}
+T {switch to TOP, 4 unit(s)} 1720 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -900 0 0 {name=MST3
+l=0.13u
+w=2u
+ng=1
+m=8
+model=sg13_lv_pmos
+spiceprefix=X}
+N 2380 -900 2350 -900 {lab=GT3}
+C {lab_pin.sym} 2350 -900 0 0 {name=l311 sig_type=std_logic lab=GT3}
+N 2420 -870 2420 -840 {lab=YT3}
+C {lab_pin.sym} 2420 -840 0 1 {name=l312 sig_type=std_logic lab=YT3}
+N 2420 -930 2420 -960 {lab=X3}
+C {lab_pin.sym} 2420 -960 0 1 {name=l313 sig_type=std_logic lab=X3}
+N 2420 -900 2460 -900 {lab=VDDA}
+C {lab_pin.sym} 2460 -900 0 1 {name=l314 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2660 -900 0 0 {name=MSD3
+l=0.13u
+w=2u
+ng=1
+m=8
+model=sg13_lv_pmos
+spiceprefix=X}
+N 2640 -900 2610 -900 {lab=GD3}
+C {lab_pin.sym} 2610 -900 0 0 {name=l315 sig_type=std_logic lab=GD3}
+N 2680 -870 2680 -840 {lab=YD3}
+C {lab_pin.sym} 2680 -840 0 1 {name=l316 sig_type=std_logic lab=YD3}
+N 2680 -930 2680 -960 {lab=X3}
+C {lab_pin.sym} 2680 -960 0 1 {name=l317 sig_type=std_logic lab=X3}
+N 2680 -900 2720 -900 {lab=VDDA}
+C {lab_pin.sym} 2720 -900 0 1 {name=l318 sig_type=std_logic lab=VDDA}
+T {switch to TOP, 8 unit(s)} 2420 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -900 0 0 {name=MST4
+l=0.13u
+w=2u
+ng=1
+m=16
+model=sg13_lv_pmos
+spiceprefix=X}
+N 3080 -900 3050 -900 {lab=GT4}
+C {lab_pin.sym} 3050 -900 0 0 {name=l319 sig_type=std_logic lab=GT4}
+N 3120 -870 3120 -840 {lab=YT4}
+C {lab_pin.sym} 3120 -840 0 1 {name=l320 sig_type=std_logic lab=YT4}
+N 3120 -930 3120 -960 {lab=X4}
+C {lab_pin.sym} 3120 -960 0 1 {name=l321 sig_type=std_logic lab=X4}
+N 3120 -900 3160 -900 {lab=VDDA}
+C {lab_pin.sym} 3160 -900 0 1 {name=l322 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -900 0 0 {name=MSD4
+l=0.13u
+w=2u
+ng=1
+m=16
+model=sg13_lv_pmos
+spiceprefix=X}
+N 3340 -900 3310 -900 {lab=GD4}
+C {lab_pin.sym} 3310 -900 0 0 {name=l323 sig_type=std_logic lab=GD4}
+N 3380 -870 3380 -840 {lab=YD4}
+C {lab_pin.sym} 3380 -840 0 1 {name=l324 sig_type=std_logic lab=YD4}
+N 3380 -930 3380 -960 {lab=X4}
+C {lab_pin.sym} 3380 -960 0 1 {name=l325 sig_type=std_logic lab=X4}
+N 3380 -900 3420 -900 {lab=VDDA}
+C {lab_pin.sym} 3420 -900 0 1 {name=l326 sig_type=std_logic lab=VDDA}
+T {switch to TOP, 16 unit(s)} 3120 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -900 0 0 {name=MS86
+l=0.13u
+w=2u
+ng=1
+m=86
+model=sg13_lv_pmos
+spiceprefix=X}
+N -120 -900 -150 -900 {lab=VSSA}
+C {lab_pin.sym} -150 -900 0 0 {name=l327 sig_type=std_logic lab=VSSA}
+N -80 -870 -80 -840 {lab=Y86}
+C {lab_pin.sym} -80 -840 0 1 {name=l328 sig_type=std_logic lab=Y86}
+N -80 -930 -80 -960 {lab=X86}
+C {lab_pin.sym} -80 -960 0 1 {name=l329 sig_type=std_logic lab=X86}
+N -80 -900 -40 -900 {lab=VDDA}
+C {lab_pin.sym} -40 -900 0 1 {name=l330 sig_type=std_logic lab=VDDA}
+T {always-on copy, 86 units} -80 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -900 0 0 {name=MSR
+l=0.13u
+w=6.67u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N -520 -900 -550 -900 {lab=VSSA}
+C {lab_pin.sym} -550 -900 0 0 {name=l331 sig_type=std_logic lab=VSSA}
+N -480 -870 -480 -840 {lab=YR}
+C {lab_pin.sym} -480 -840 0 1 {name=l332 sig_type=std_logic lab=YR}
+N -480 -930 -480 -960 {lab=XR}
+C {lab_pin.sym} -480 -960 0 1 {name=l333 sig_type=std_logic lab=XR}
+N -480 -900 -440 -900 {lab=VDDA}
+C {lab_pin.sym} -440 -900 0 1 {name=l334 sig_type=std_logic lab=VDDA}
+T {always-on copy at 10 uA} -480 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -900 0 0 {name=MSBP
+l=0.13u
+w=1.33u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N -320 -900 -350 -900 {lab=VSSA}
+C {lab_pin.sym} -350 -900 0 0 {name=l335 sig_type=std_logic lab=VSSA}
+N -280 -870 -280 -840 {lab=YBP}
+C {lab_pin.sym} -280 -840 0 1 {name=l336 sig_type=std_logic lab=YBP}
+N -280 -930 -280 -960 {lab=XBP}
+C {lab_pin.sym} -280 -960 0 1 {name=l337 sig_type=std_logic lab=XBP}
+N -280 -900 -240 -900 {lab=VDDA}
+C {lab_pin.sym} -240 -900 0 1 {name=l338 sig_type=std_logic lab=VDDA}
+T {always-on copy at 2 uA} -280 -1000 0 0 0.2 0.2 {}
