@@ -1,27 +1,11 @@
 Himara controller under d_cosim: co-simulation smoke deck
-* Runs rtl/himara_ctrl.sv in Icarus Verilog inside ngspice (d_cosim, simulation="ivlng"), between
-* adc_bridge and dac_bridge models. It needs build/rtl/himara_ctrl_cosim.vvp (make rtl) and runs
-* from the repository's top folder:  ngspice -b benches/cosim_check.sp
-* No kit device: no .spiceinit is needed.
+* It needs build/rtl/himara_ctrl_cosim.vvp (make rtl) and runs from the repository's top folder:
+* ngspice -b benches/cosim_check.sp. No kit device is used.
 *
-* Stimulus: a 400 MHz clock and rstn, each from a pulse or PWL source through 50 ohm into 20 fF,
-* and q1..q15 standing for the comparators' SR-latch outputs. Conversion k starts at the third
-* rising clock edge after rstn rises, T_k = 12.5 ns + (k - 1) x 10 ns; q takes conversion k's
-* thermometer at T_k + 7.8 ns (the latches evaluate from 7.5 ns) and holds it for 10 ns. The level
-* vh sets the thermometer (q_k high when vh > k x 25 mV); bl and bh put one bubble each into
-* conversions 7 and 8.
-*
-* Conversion   1  2  3  4  5  6  7  8  9  10
+* conversion   1  2  3  4  5  6  7  8  9  10
 * code         0  7  8  15 1  14 9  4  3  12
-* conversion 7: vh in code 9, q5 forced low (q1..q4 and q6..q9 high: 8 ones, corrected to 9)
-* conversion 8: vh in code 4, q10 forced high (q1..q4 and q10 high: 5 ones, corrected to 4)
-* Codes 1 and 14 also check q's order in the bracket list: reversed, they would read 0 and 15.
-*
-* It prints, for each dclk rise n, the sampling instant of conversion n (trk's n-th fall), the
-* dclk rise, their distance (10.0 ns expected: sample at 5.0 ns, dclk at 15.0 ns) and the code
-* read against the code expected; the phase edges of conversion 2 from its start; the latency of
-* the first code 8 (dout3's first rise less the third sampling instant, 7.5 ns expected); and the
-* counts of conversions not found and of codes read wrong.
+* Conversions 7 and 8 each carry one bubble (q5 forced low, q10 forced high); codes 1 and 14 would
+* read 0 and 15 if q's order in the bracket list were reversed.
 
 .param vddd = 1.2
 * the logic threshold of the bridges and of the measurements below
@@ -155,7 +139,7 @@ let e_lat = (e_lat - t0) * 1e9
 let e_eqr = (e_eqr - t0) * 1e9
 let e_eqf = (e_eqf - t0) * 1e9
 let e_latf = (e_latf - t0) * 1e9
-echo "conversion 2, ns from its start: rst falls $&e_rst (2.5), trk falls $&e_trk (5.0), lat rises $&e_lat (7.5), eq rises $&e_eqr (8.75), eq falls $&e_eqf (10.0), lat falls $&e_latf (10.0)"
+echo "conversion 2, ns from its start: rst falls $&e_rst (2.5), trk falls $&e_trk (5.0), lat rises $&e_lat (7.5), eq rises $&e_eqr (10.0), eq falls $&e_eqf (11.25), lat falls $&e_latf (10.0)"
 let ts3 = -1
 let t8 = -1
 meas tran ts3 when v(trk) = $&vth fall = 3

@@ -1,18 +1,8 @@
-"""Staircase bench: the whole converter on transistors with its controller.
-
-First the tester's trim routine picks TRIM[4:0] on this die at 27 C and 1.2 V (trim.py's search on
-the chain), then the core, with the controller under d_cosim, converts at the corner:
-  - 32 staircase levels (i + 0.5) x 12.5 mV, one a conversion, each step at the start of TRK;
-  - then conversions that jump between low, middle and high levels, which a stale capture or an
-    analog memory would get wrong by more than one code.
-DOUT is read at each DCLK rise and each code is assigned to the conversion whose sample it
-carries (sampled at 5.0 ns, read at 15.0 ns: the controller's stated latency).
-
-Prints: code_faults (codes 0..15 never seen + steps down on the staircase + jump conversions more
-than one code off), wrong_codes (conversions whose code is not the ideal one for their level),
-power_mw (mean power from VDDA and VDDD over the staircase, every transistor of the core),
-tap_err_mv (largest deviation of any ladder tap from its DC value from 5.0 to 7.5 ns of each
-conversion, with all 15 slices on one VH: DR-8).
+"""Staircase bench: the whole core with its controller under d_cosim, after the tester's trim on
+the lighter chain. The run starts with RSTN low, so the first conversion after reset is counted.
+Each code is assigned to the conversion whose sample it carries (sampled at 5.0 ns, read at DCLK's
+rise at 15.0 ns). tap_err_mv is the largest |tap - its DC value| over the 15 taps from 7.4 to
+7.5 ns of each conversion, just before LAT rises.
 """
 
 import sys
@@ -66,7 +56,9 @@ def main():
     # reltol 1e-3 for this long run (the sign-off options' 1e-4 doubles its time): the codes rest
     # on 6.25 mV margins, three orders of magnitude above that tolerance
     lines += [".option reltol=1e-3", f".tran 100p {t_stop:.6e}",
-              ".control", "run",
+              ".control",
+              "save v(dout3) v(dout2) v(dout1) v(dout0) v(dclk) v(trk_i) i(vdda) i(vddd) " + taps,
+              "run",
               f"meas tran ia avg i(vdda) from={starts[0]:.6e} to={starts[32]:.6e}",
               f"meas tran id avg i(vddd) from={starts[0]:.6e} to={starts[32]:.6e}",
               f"let power_mw = -(ia * {vdd} + id * {vddd}) * 1000",
@@ -82,13 +74,18 @@ def main():
     t = d["time"]
     vth = vddd / 2
 
-    # conversions start where the controller's TRK rises; check they are where the VIN steps are
-    trk_edges, _ = measure.sample_at_edges(t, d["trk_i"], [], vth, "rise")
+    # each conversion samples where the controller's TRK falls, half a conversion after its
+    # start; TRK is already high at the first conversion's start (the reset state), so its rises
+    # do not mark every conversion
+    trk_falls, _ = measure.sample_at_edges(t, d["trk_i"], [], vth, "fall")
+    samples = []
     for i, ts in enumerate(starts):
-        near = [e for e in trk_edges if ts <= e < ts + 0.5 * per]
+        want = ts + 0.5 * tconv
+        near = [e for e in trk_falls if want <= e < want + 0.5 * per]
         if len(near) != 1:
-            raise RuntimeError(f"conversion {i}: TRK does not rise within {0.5 * per:.2e} s of "
-                               f"its VIN step at {ts:.3e} s (TRK rises at {trk_edges[:4]})")
+            raise RuntimeError(f"conversion {i}: TRK does not fall within {0.5 * per:.2e} s "
+                               f"after {want:.3e} s (TRK falls at {trk_falls[:4]})")
+        samples.append(near[0])
 
     # DOUT read at DCLK's rise; conversion i's code is read at 15.0 ns of its time line (at
     # 150 MS/s every interval scales: 6 clock periods)
@@ -108,10 +105,10 @@ def main():
                    + measure.jump_faults(jump_codes, expected[32:]))
     wrong = measure.wrong_codes(by_conv, expected)
 
-    # taps against their DC value (the operating point at t = 0, before the clock runs)
+    # taps against their DC value (the operating point at t = 0, in reset) just before LAT
     err = 0.0
-    for ts in starts:
-        win = (t >= ts + 0.5 * tconv) & (t <= ts + 0.75 * tconv)
+    for ts in samples:
+        win = (t >= ts + 0.24 * tconv) & (t <= ts + 0.25 * tconv)
         if not np.any(win):
             raise RuntimeError("no time points in a tap window")
         for k in range(1, 16):

@@ -1,8 +1,4 @@
-"""Benches drive the macro's pins as follows: VIN through Rs = 100 ohm with 0.2 ns edges, CLK
-through a 50 ohm driver with 0.1 ns edges, 10 uA drawn out of IREF by a sink with 20 Mohm beside
-it, TRIM[4:0] from static levels through 1 kohm.
-"""
-
+import math
 import os
 import queue
 import re
@@ -20,6 +16,7 @@ RS_OHM = 100            # the source impedance of VIN
 EDGE_VIN = 0.2e-9
 EDGE_CLK = 0.1e-9
 EDGE_BRIDGE = 20e-12
+TRIM_SOURCES = ("vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0")
 
 
 class Setting:
@@ -75,12 +72,15 @@ def deck_head(s, title, trim_code, at_trim_conditions=False):
     if at_trim_conditions:
         vdd = vddd = 1.2
         lines += [".temp 27", ".option temp=27", f".param vdd={vdd}", f".param vddd={vddd}"]
-    lines += [f".include {s.netlist}", f".include {CORE}",
+    # KLU solved the lighter chain 1.8 times as fast as the default solver and the levels deck
+    # 1.2 times, with the same transition levels at tt (it breaks .noise, which these decks skip)
+    lines += [".option klu", f".include {s.netlist}", f".include {CORE}",
               f"VDDA vdda 0 {vdd}", f"VDDD vddd 0 {vddd}",
               "* 10 uA drawn out of IREF: a sink with a real output impedance",
               "IIREF iref 0 10u", "RIREF iref 0 20meg"]
-    for name, lv in zip(("trim4", "trim3", "trim2", "trim1", "trim0"), trim_levels(trim_code, vdd)):
-        lines += [f"V{name} {name}_s 0 {lv}", f"R{name} {name}_s {name} 1k"]
+    for source, lv in zip(TRIM_SOURCES, trim_levels(trim_code, vdd)):
+        pin = source[1:]
+        lines += [f"{source} {pin}_s 0 pwl(0 {lv})", f"r{pin} {pin}_s {pin} 1k"]
     return lines, vdd, vddd
 
 
@@ -145,6 +145,41 @@ def run_ngspice(deck_text, path, timeout_s=1800):
     return text
 
 
+def logic_level(v, vddd, what):
+    """A node read as a logic level: above 70 % of VDDD is 1 (True), below 30 % is 0. A level
+    between, or a non-finite one, raises: an undecided latch is no decision."""
+    if not (math.isfinite(vddd) and vddd > 0):
+        raise ValueError(f"VDDD must be positive, got {vddd}")
+    if not math.isfinite(v):
+        raise ValueError(f"{what} = {v}")
+    if v > 0.7 * vddd:
+        return True
+    if v < 0.3 * vddd:
+        return False
+    raise ValueError(f"{what} = {v:.4f} V is neither 0 nor 1 at VDDD = {vddd} V")
+
+
+_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+
+
+def analysis_temp(text):
+    """The temperature ngspice ran at, from its log's `Doing analysis at TEMP = ...` lines; raises
+    when there is none or when they differ."""
+    found = {float(x) for x in _TEMP.findall(text)}
+    if not found:
+        raise ValueError("the log names no analysis temperature")
+    if len(found) > 1:
+        raise ValueError(f"the log names several analysis temperatures: {sorted(found)}")
+    return found.pop()
+
+
+def check_temp(log_path, want):
+    """Raise unless the ngspice log at log_path ran at `want` degrees C (within 1 mK)."""
+    got = analysis_temp(Path(log_path).read_text(errors="replace"))
+    if abs(got - float(want)) > 1e-3:
+        raise RuntimeError(f"{log_path} ran at {got} C, not at {want} C")
+
+
 def measured(text, name):
     """A value printed by .control as `name = number` (echo or print): the last one."""
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
@@ -195,7 +230,7 @@ class Session:
         while True:
             left = deadline - time.monotonic()
             if left <= 0:
-                self.close()
+                self.close(kill=True)
                 raise TimeoutError(f"ngspice on {self.path} took over {self.timeout_s} s: "
                                    f"{commands[0]}")
             try:
@@ -245,7 +280,10 @@ class Session:
         self.command(f"alter {name} pwl = [ 0 {before:.7f} {t_edge - edge / 2:.6e} {before:.7f} "
                      f"{t_edge + edge / 2:.6e} {after:.7f} ]")
 
-    def close(self):
+    def close(self, kill=False):
+        if kill and self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
         if self.proc.poll() is None:
             try:
                 self.proc.stdin.write("quit\n")
@@ -261,3 +299,63 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+class Conversions(Session):
+    """A deck run one step at a time in one transient. At the start of a step the PWL sources named
+    in `levels` move (0.2 ns edges) where their level changes; the step is `repeats` conversions at
+    those levels, and the nodes are read at 95 % of its last one, while LAT is high and the SR
+    latches hold. With two, the first conversion leaves the slices' memory in the state that this
+    input gives. The first `warmup` conversions from the reset state come on top of the first
+    step."""
+
+    MAX_CONVERSIONS = 1000
+
+    def __init__(self, lines, path, levels, nodes, vddd, tconv=T_CONV, repeats=1, warmup=0,
+                 timeout_s=1800):
+        if repeats < 1 or warmup < 0:
+            raise ValueError(f"need repeats >= 1 and warmup >= 0, got {repeats}, {warmup}")
+        super().__init__("\n".join(lines), path, timeout_s)
+        self.levels = dict(levels)
+        self.nodes = list(nodes)
+        self.vddd = vddd
+        self.tconv = tconv
+        self.repeats = repeats
+        self.warmup = warmup
+        self.done = 0
+        self.command("save " + " ".join(self.nodes))
+
+    def convert(self, levels, repeats=None):
+        """One step with the sources at `levels` ({source: volts}, the others kept) and `repeats`
+        conversions (the deck's own if None); the nodes' logic levels at the end of its last
+        conversion, in order."""
+        repeats = self.repeats if repeats is None else repeats
+        if repeats < 1:
+            raise ValueError(f"a step needs at least one conversion, got {repeats}")
+        for name, v in levels.items():
+            if name not in self.levels:
+                raise KeyError(f"{name} is not a stepped source of {self.path.name}")
+            if v == self.levels[name]:
+                continue
+            if self.done == 0:
+                self.command(f"alter {name} pwl = [ 0 {v:.7f} ]")
+            else:
+                self.step_source(name, self.done * self.tconv, self.levels[name], v)
+            self.levels[name] = v
+        for _ in range(repeats + (self.warmup if self.done == 0 else 0)):
+            if self.done >= self.MAX_CONVERSIONS:
+                raise RuntimeError(f"{self.path.name}: over {self.MAX_CONVERSIONS} conversions")
+            self.run_until((self.done + 0.95) * self.tconv, self.MAX_CONVERSIONS * self.tconv)
+            self.done += 1
+        read = self.values([f"v({n})" if not n.startswith("v(") else n for n in self.nodes])
+        return [logic_level(v, self.vddd, f"{k} in conversion {self.done - 1}")
+                for k, v in read.items()]
+
+    def start(self):
+        """Find the operating point and run 0.1 ns, short of any conversion's events."""
+        if self.done == 0 and not self.started:
+            self.run_until(0.1e-9, self.MAX_CONVERSIONS * self.tconv)
+
+    def check_temp(self, want):
+        self.log.flush()
+        check_temp(self.path.with_suffix(".log"), want)

@@ -1,16 +1,24 @@
-"""The chain: the core driven by phase pulses in place of the controller, read at one slice.
+"""On the lighter chain slices 1 to 14 stand in as their front ends alone (himara_front on their
+taps and on the shared RST and EQ lines), so that VH and the ladder carry the load of 15 inputs
+while one latch is simulated.
 
-The tester's trim routine and the top-transition bisection run here (DR-7): the T/H, the trim
-DAC, the ladder and the slices, with TRK_I, RST_I, LAT_I and EQ_I from pulse sources with 20 ps
-edges (standing for the controller's bridges) into the core's drivers, and a DC level at VIN
-through Rs. The core's slices are all present, so VH carries its real load.
+ngspice draws each device's mismatch in netlist order. The stand-ins draw fewer values than whole
+slices, so a pad placed before slice 15 draws what their missing Cc, latches and reset switches
+would have drawn. The trim DAC, the ladder and slice 15 then take the same values as in the core
+and in the levels deck of the same die.
 """
 
 from himara import bench, measure
 
 STEP = 1.0 / 101.5           # one trim step, as a share of the middle full scale (86u + 15.5u)
 TOP_TRANSITION = 0.375       # ideal transition 15, volts
-N_CONV = 2                   # the first conversion settles the slices from the operating point
+# the trim search at reltol 1e-3 chose the code it chose at 1e-4 (tt, nominal: 16 both ways) in
+# 35 CPU seconds against 57
+TRIM_RELTOL = 1e-3
+
+# values each kit device draws in a mismatch run, counted on this kit's ngspice models: a MOS
+# draws its four values in each of the six branches of its model's .if, taken or not
+DRAWS = {"sg13_lv_nmos": 24, "sg13_lv_pmos": 24, "rppd": 3, "cap_cmim": 2, "cparasitic": 0}
 
 
 def phase_lines(vddd, tconv):
@@ -27,37 +35,152 @@ def phase_lines(vddd, tconv):
             "VCLK clk_s 0 0", "RCLK clk_s clk 50"]
 
 
-def decisions(s, vin, trim_code, tag, at_trim_conditions, tconv=bench.T_CONV):
-    """Q1..Q15 (as 0/1) read at 95 % of the last of N_CONV conversions, with VIN at a DC level."""
-    lines, vdd, vddd = bench.deck_head(s, f"chain {tag}", trim_code, at_trim_conditions)
+def subcircuits(text):
+    """{name: (ports, instance lines)} of every .subckt in a netlist, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    found, name = {}, None
+    for line in lines:
+        word = line.split()
+        if word[0].lower() == ".subckt":
+            name = word[1]
+            ports = [w for w in word[2:] if "=" not in w]
+            found[name] = (ports, [])
+        elif word[0].lower() == ".ends":
+            name = None
+        elif name is not None and not word[0].startswith("."):
+            found[name][1].append(word)
+    return found
+
+
+def instance_cell(words):
+    """The subcircuit an X line instantiates: the last word that is not a parameter."""
+    return [w for w in words if "=" not in w][-1]
+
+
+def draws(name, cells):
+    """Mismatch values the subcircuit `name` draws, counted through its hierarchy."""
+    if name in DRAWS:
+        return DRAWS[name]
+    if name not in cells:
+        raise ValueError(f"subcircuit {name} is neither in the netlist nor a known kit device")
+    total = 0
+    for words in cells[name][1]:
+        if words[0][0] in "xX":
+            total += draws(instance_cell(words), cells)
+    return total
+
+
+def pad_lines(count, group=200):
+    """A subcircuit and its instance that draw `count` values and connect nothing. ngspice skips a
+    parameter that nothing uses, so each parameter sums `group` draws and their sum sets a
+    resistor from ground to ground. One parameter a draw would cost seconds of parsing."""
+    if count < 0:
+        raise ValueError(f"cannot draw {count} values")
+    if count == 0:
+        return []
+    lines = [".subckt himara_draws n"]
+    names = []
+    for first in range(0, count, group):
+        names.append(f"d{len(names) + 1}")
+        lines.append(f".param {names[-1]} = '"
+                     + " + ".join(["agauss(0, 1, 1)"] * min(group, count - first)) + "'")
+    return lines + ["rpad n n {1e12 + 0 * (" + " + ".join(names) + ")}", ".ends",
+                    "xdraws 0 himara_draws"]
+
+
+def instance(name, cell, nodes, cells):
+    """An X line of `cell` with its ports connected by name (case-insensitive)."""
+    if cell not in cells:
+        raise ValueError(f"{cell} is not in the netlist")
+    ports = cells[cell][0]
+    lower = {k.lower(): v for k, v in nodes.items()}
+    missing = [p for p in ports if p.lower() not in lower]
+    extra = set(lower) - {p.lower() for p in ports}
+    if missing or extra:
+        raise ValueError(f"{cell}: ports {missing} not connected, {sorted(extra)} not its ports")
+    return f"{name} " + " ".join(lower[p.lower()] for p in ports) + f" {cell}"
+
+
+def chain_deck(s, vin, trim_code, title, at_trim_conditions, tconv=bench.T_CONV):
+    """The lighter chain's deck lines with VIN at vin (a PWL source, VVIN) and the trim code."""
+    cells = subcircuits(s.netlist.read_text())
+    lines, vdd, vddd = bench.deck_head(s, title, trim_code, at_trim_conditions)
     lines += phase_lines(vddd, tconv)
-    lines += [f"VVIN vin_s 0 {vin:.7f}", f"RVIN vin_s vin {bench.RS_OHM}", bench.core_instance()]
-    t_read = (N_CONV - 1 + 0.95) * tconv
-    lines += [f".tran 100p {N_CONV * tconv:.6e}", ".control", "run"]
-    for k in range(1, 16):
-        lines += [f"meas tran q{k} find v(q{k}) at={t_read:.6e}", f"echo \"chainq{k} = $&q{k}\""]
-    lines += [".endc"]
-    log = bench.run_ngspice("\n".join(lines), s.dir / f"chain_{tag}.sp")
-    return [int(bench.measured(log, f"chainq{k}") > vddd / 2) for k in range(1, 16)]
+    lines += [f"VVIN vin_s 0 pwl(0 {vin:.7f})", f"RVIN vin_s vin {bench.RS_OHM}"]
+    taps = " ".join(f"t{k}" for k in range(15, 0, -1))
+    lines += ["xth vin vh trk trkb vdda 0 himara_th",
+              "xdac vdda 0 iref trim4 trim3 trim2 trim1 trim0 top vbp himara_trimdac",
+              "xvlb vbp vlb vdda 0 himara_vlb",
+              f"xlad top {taps} 0 himara_ladder",
+              "xph clk clko trk_i rst_i lat_i eq_i trk trkb rst lat eq vddd 0 himara_phases"]
+    for k in range(1, 15):
+        lines.append(instance(f"xf{k}", "himara_front", {
+            "VH": "vh", "TAP": f"t{k}", "VBP": "vbp", "RST": "rst", "EQ": "eq",
+            "PO_P": f"po_p{k}", "PO_N": f"po_n{k}", "RSTB": f"rstb{k}",
+            "VDDA": "vdda", "VSSA": "0", "VDDD": "vddd", "VSSD": "0"}, cells))
+    lines += pad_lines(14 * (draws("himara_slice", cells) - draws("himara_front", cells)))
+    lines.append(instance("xs15", "himara_slice", {
+        "VH": "vh", "TAP": "t15", "VBP": "vbp", "VLB": "vlb", "RST": "rst", "EQ": "eq",
+        "LAT": "lat", "Q": "q15", "QB": "qb15",
+        "VDDA": "vdda", "VSSA": "0", "VDDD": "vddd", "VSSD": "0"}, cells))
+    return lines, vdd, vddd
 
 
-def thermometer_code(q):
-    """The controller's code from Q1..Q15: majority of 3 with t0 = 1, t16 = 0, then ones."""
-    t = [1] + list(q) + [0]
-    if len(t) != 17 or any(b not in (0, 1) for b in t):
-        raise ValueError(f"need 15 decisions of 0 or 1, got {q}")
-    return sum((t[k - 1] + t[k] + t[k + 1]) >= 2 for k in range(1, 16))
+class Chain(bench.Conversions):
+    """The lighter chain in one transient; convert() returns slice 15's decision (True = above)."""
+
+    def __init__(self, s, vin, trim_code, tag, at_trim_conditions, tconv=bench.T_CONV,
+                 reltol=None, repeats=1, warmup=0):
+        lines, vdd, vddd = chain_deck(s, vin, trim_code, f"chain {tag}", at_trim_conditions, tconv)
+        if reltol is not None:
+            lines.append(f".option reltol={reltol}")
+        levels = {"vvin": vin}
+        levels.update(zip(bench.TRIM_SOURCES, bench.trim_levels(trim_code, vdd)))
+        super().__init__(lines, s.dir / f"chain_{tag}.sp", levels, ["v(q15)"], vddd, tconv,
+                         repeats, warmup)
+        self.vdd = vdd
+        self.temp = 27.0 if at_trim_conditions else s.temp
+
+    def above(self, vin=None, trim_code=None, repeats=None):
+        levels = {}
+        if vin is not None:
+            levels["vvin"] = vin
+        if trim_code is not None:
+            levels.update(zip(bench.TRIM_SOURCES, bench.trim_levels(trim_code, self.vdd)))
+        return self.convert(levels, repeats)[0]
 
 
-def trim(s):
-    """The tester's routine: the lowest trim code at which the DC level, half a trim step below
-    the top transition, reads below 15; at 27 C and 1.2 V on this die."""
+def trim(s, reltol=TRIM_RELTOL, repeats=1, warmup=1):
+    """The tester's routine on this die at 27 C and 1.2 V: the lowest trim code at which the DC
+    level, half a trim step below the top transition, reads below 15. On the chain only slice 15
+    decides; slice 14's tap lies 25 mV below the level, so the code is below 15 exactly when
+    slice 15 reads 0. TRIM steps at a conversion's start: at tt, T15 at 7.4 ns of the first
+    conversion after a step was within 0.03 mV of its value two conversions later."""
     level = TOP_TRANSITION * (1 - STEP / 2)
-
-    def reads_below_15(code):
-        return thermometer_code(decisions(s, level, code, f"trim{code}", True)) < 15
-
-    result = measure.trim_search(reads_below_15)
-    if not result.found:
-        raise RuntimeError("no trim code reads the test level below 15")
+    with Chain(s, level, 15, "trim", True, reltol=reltol, repeats=repeats,
+               warmup=warmup) as chain:
+        result = measure.trim_search(lambda code: not chain.above(trim_code=code))
+        chain.check_temp(27)
     return result
+
+
+def top_transition(s, trim_code, half_window, halvings, tag="t15", reltol=None, repeats=1):
+    """T15 on the chain at the run's supply and temperature, bisected in one transient over
+    375 mV +- half_window. The ends lie far from the trip point and take one conversion each."""
+    lo, hi = TOP_TRANSITION - half_window, TOP_TRANSITION + half_window
+    calls = []
+
+    def above(v):
+        calls.append(v)
+        return chain.above(vin=v, repeats=1 if len(calls) <= 2 else None)
+
+    with Chain(s, lo, trim_code, tag, False, reltol=reltol, repeats=repeats) as chain:
+        t15 = measure.bisect_trip(above, lo, hi, halvings)
+        chain.check_temp(s.temp)
+    return t15

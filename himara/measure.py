@@ -1,10 +1,5 @@
-"""Himara's measurements: code counting, edge sampling, ngspice records, bisection, DNL/INL and
-the tester's trim routine.
-
-Conventions: voltages in volts, times in seconds, codes are integers 0..15 (4 bits). Every
-function raises ValueError (or the error of the missing file) on input it cannot measure, so a
-check that can't run fails instead of reading as zero faults.
-"""
+"""Every function raises ValueError (or the missing file's error) on input it cannot measure, so
+that a check that can't run fails instead of reading as zero faults."""
 
 import math
 import numbers
@@ -18,8 +13,7 @@ NTRANS = NCODES - 1         # 15 transitions
 LSB_V = 0.025               # 25 mV: 0.4 V window / 16
 
 
-# ---- codes -----------------------------------------------------------------------------------
-
+# codes
 def expected_code(v, lsb=LSB_V, bits=BITS):
     """Ideal code of an input v: floor(v / lsb), clipped to 0 .. 2**bits - 1.
 
@@ -85,8 +79,7 @@ def wrong_codes(codes, expected):
     return sum(1 for c, e in zip(codes, expected) if c != e)
 
 
-# ---- waveforms -------------------------------------------------------------------------------
-
+# waveforms
 def _as_trace(x, n, what):
     a = np.asarray(x, dtype=float)
     if a.ndim != 1 or a.size != n:
@@ -232,8 +225,7 @@ def read_wrdata(path, names):
     return out
 
 
-# ---- transition levels -------------------------------------------------------------------------
-
+# transition levels
 def bisect_trip(decide: Callable[[float], bool], lo, hi, n):
     """Trip point of a comparator by bisection.
 
@@ -326,8 +318,7 @@ def dnl_inl(levels: Sequence[float]):
             float(np.max(np.abs(inl))), float(lsb))
 
 
-# ---- trim --------------------------------------------------------------------------------------
-
+# trim
 class TrimResult(NamedTuple):
     code: int          # lowest trim code at which the level reads below 15
     evaluations: int   # calls of reads_below_15

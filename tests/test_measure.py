@@ -1,7 +1,4 @@
-"""Tests of himara.measure: known answers tight enough to catch a factor of 2, a swapped sign or
-edge; unequal values in both orders wherever a worst is picked; missing or garbled input raises.
-Run from the repository's top folder: python3 -m pytest tests
-"""
+"""Run from the repository's top folder: python3 -m pytest tests"""
 
 import math
 import sys
@@ -19,8 +16,7 @@ CASES = ROOT / "tests" / "cases"
 VEC = ["clk", "d1", "d0"]
 
 
-# ---- codes -------------------------------------------------------------------------------------
-
+# codes
 def test_expected_code():
     assert [m.expected_code(v) for v in (0.0, 0.0249, 0.025, 0.075, 0.1999, 0.3751)] == \
         [0, 0, 1, 3, 7, 15]
@@ -71,8 +67,7 @@ def test_jump_and_wrong_codes():
             f([0, 17], [0, 1])
 
 
-# ---- waveforms ---------------------------------------------------------------------------------
-
+# waveforms
 def _clock_and_bit():
     """1 V clock, 1 ns period, rising through 0.5 V at 0.25 + k ns and falling at 0.75 + k ns;
     the bit is high from 0.5 to 1.5 ns and from 2.5 ns on: read 0 1 0 1 at the rises
@@ -121,8 +116,7 @@ def test_bits_to_codes():
             m.bits_to_codes(bad)
 
 
-# ---- ngspice records (tests/cases/record.sp wrote record_*.txt) ------------------------------
-
+# ngspice records (tests/cases/record.sp wrote record_*.txt)
 @pytest.mark.parametrize("name", ["record_pairs.txt", "record_single.txt"])
 def test_read_wrdata_record(name):
     rec = m.read_wrdata(CASES / name, VEC)
@@ -162,8 +156,7 @@ def test_read_wrdata_wrong_names():
         m.read_wrdata(CASES / "record_pairs.txt", ["clk", "d1"])      # 6 columns, 2 vectors
 
 
-# ---- bisection ---------------------------------------------------------------------------------
-
+# bisection
 def test_bisect_trip_known_answer():
     trip = 0.3612345
     calls = []
@@ -201,8 +194,7 @@ def test_bisect_trip_bad_args():
         m.bisect_trip(lambda v: v > 0.2, 0.0, 0.4, 0)
 
 
-# ---- DNL / INL ---------------------------------------------------------------------------------
-
+# DNL / INL
 def _levels(steps_lsb, lsb=0.025, t1=0.025):
     """T1..T15 from 14 step widths in LSB."""
     return list(t1 + lsb * np.concatenate([[0.0], np.cumsum(steps_lsb)]))
@@ -259,8 +251,7 @@ def test_dnl_inl_bad_input(levels):
         m.dnl_inl(levels)
 
 
-# ---- trim search -------------------------------------------------------------------------------
-
+# trim search
 STEP = 1 / 101.5           # full-scale step of one trim code, share of the middle
 
 
@@ -340,8 +331,7 @@ def test_trim_search_garbled_decision():
         m.trim_search(lambda c: 1 if c > 3 else 0)
 
 
-# ---- bisect_many -------------------------------------------------------------------------------
-
+# bisect_many
 def _comparators(trips):
     """Ideal comparators with the given trip points, decided together as one simulation is."""
     calls = []
