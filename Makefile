@@ -42,9 +42,9 @@ signoff: netlists rtl
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ff_low_supply ss_fast_passives ff_slow_passives
 crossings: netlists rtl
-	@for c in $(CROSSINGS); do \
+	@status=0; for c in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml trim th headroom slice --corner $$c --samples 0 \
-	    --out build/crossings/$$c || exit 1; done
+	    --out build/crossings/$$c || status=1; done; exit $$status
 
 clean:
 	rm -rf build

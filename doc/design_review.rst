@@ -137,3 +137,132 @@ Second reading of the plan
        (measure.trim_search).
      - tests/test_measure.py: the level just above and just below a transition, every target
        code, both ends; fullscale at four points a corner.
+
+Review of the first cut on transistors
+--------------------------------------
+
+The first cut was read in its netlists and waveforms, as a whole core with the controller at tt and
+as the chain at slow, and the findings below changed the plan. Where a figure is quoted it names the
+bench and corner of the schematic run that produced it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-10
+     - serious
+     - In reset the controller held RST and TRK low, so the latch side of Cc and VH had no DC path.
+       At slow no operating point was found, at tt every chain deck fell back to a transient
+       operating point that left the latches wherever it stopped.
+     - The controller holds RST and TRK high and LAT and EQ low while RSTN is low; every deck's
+       phase sources start in that state; a log that shows the transient fallback fails the run.
+       The slow chain now solves by dynamic gmin stepping.
+     - staircase at every corner from RSTN low, its first conversion counted; every command bench
+       (bench.run_ngspice and the pipe session reject the fallback). The controller's reset test is
+       not built yet (logic_reset, pending).
+   * - DR-11
+     - serious
+     - The 15 preamp inputs pulled the current-fed ladder by -15 to +7 mV at LAT, so the trim set
+       the ladder 3.1 % low and 0.1875 and 0.2125 V read one code high.
+     - Pair 32/0.13 um, ladder and DAC 3 x stiffer (82 ohm segments, 3 uA units), compact static
+       cascodes with switches below them, VC decoupled by 2 pF. Largest tap error at LAT's rise
+       0.39, 0.69 and 0.24 mV at tt, slow and fast (whole core, phase lines, 24 conversions).
+     - own row exact_codes (staircase wrong_codes at every corner); staircase tap_err_mv.
+   * - DR-12
+     - serious
+     - The latch-side reset switches (1/0.13 um PMOS) read 6.7 to 8.6 kohm, and memory_mv read
+       5.5 to 6.6 mV at tt.
+     - Reset switches 6/0.13 um (1.06 to 1.49 kohm), one shared VLB with 6 pF and a dummy reset
+       switch. memory_mv -0.02 to 0.06 mV and reset_diff_mv 0.01 to 0.09 mV at the three corners
+       (slice bench). VLB still moves by up to 3.9 mV with history at slow against its 2 mV budget
+       (scratch chain, three attempts in the design notes); open.
+     - own row memory on slice 15 at every corner; slice bench reset_diff_mv.
+   * - DR-13
+     - moderate
+     - The slice's systematic offset read -5.35 mV.
+     - Most of it was the T/H pedestal, which the slice bench now measures apart; the rest came
+       from unequal capacitance on in+ and in-, now matched by an always-off CONNECT copy and an
+       equal wire load. vos_mv -0.58, 0.00 and -1.06 mV at tt, slow and fast.
+     - own row systematic_offset on slice 15 at every corner.
+   * - DR-14
+     - serious
+     - The slice bench drove its 14 neighbours' switches from pulse sources with tt edges.
+     - The slice bench holds slice 15 alone with the T/H, DAC, ladder, VLB and drivers; the
+       lighter chain's 14 stand-ins are himara_front instances with their own switch logic on the
+       real RST and EQ lines.
+     - slice bench; chain (himara/chain.py). The chain reads T15 0.47 mV above the whole core at
+       tt against 0.3 mV (two recorded attempts); open.
+   * - DR-15
+     - moderate
+     - EQ rose 1.25 ns after LAT while the latches still regenerated at slow.
+     - EQ rises with LAT's fall (10.0 ns) and falls at 11.25 ns; each slice holds its own EQ
+       until its SHORT switch has closed.
+     - levels and fullscale at slow; benches/cosim_check.sp checks EQ's edges from the controller.
+   * - DR-16
+     - moderate
+     - noise_uv left out the stored instant and the StrongARM.
+     - The estimate counts the preamp at both instants and the StrongARM's input pair, referred
+       through gain and attenuation, without Rs: 0.54, 0.48 and 0.65 mV at tt, slow and fast
+       (an estimate from .noise), against the 0.5 mV budget of the model; open until the model
+       weighs flicker noise by the storage's cancellation.
+     - slice bench noise_uv; the model (not built yet).
+   * - DR-17
+     - serious
+     - The th bench used an ideal source, plain resistors and an ideal bias, and no row ran it.
+     - th holds the real DAC, ladder, VLB and drivers, with the 15 slices' front ends on VH, and
+       has own rows for Ron, HD2, pedestal and settling at every corner.
+     - own rows th_ron, th_hd2, th_pedestal, th_settle.
+   * - DR-18
+     - serious
+     - The whole run cost about 1160 CPU-min.
+     - Reset state first, searches in one transient through an ngspice pipe, the lighter chain,
+       one conversion a step where memory does not matter, halvings set by each row's resolution,
+       reltol 1e-3 only for the trim search, where a die bisected both ways agreed.
+     - the README's run table from the CI run.
+   * - DR-19
+     - minor
+     - The trim routine returned a code when code 0 already read below 15.
+     - Out of range at either end raises TrimRangeError.
+     - tests/test_measure.py, both ends.
+   * - DR-20
+     - serious
+     - The revision's own targets added up to about 265 CPU-min before the planted faults.
+     - A run table first; the offset samples on a slice deck without neighbours; the model fault
+       to aim at model_agreement.
+     - the README's run table.
+   * - DR-21
+     - serious
+     - A ladder 4 x stiffer breaks the power limit.
+     - 3 x, paid for by one 40 uA VLB in place of 15 x 10 uA: staircase power_mw 2.55 mW at tt.
+     - power row.
+   * - DR-22
+     - serious
+     - A pair of 62 squares loses gain at fast and the tail's headroom at slow.
+     - 32/0.13 um (about 250 squares): gain 3.22, 3.69 and 2.71 at tt, slow and fast, attenuation
+       0.87 to 0.89, sat_margin_mv 18.4 at slow.
+     - offset_sigma, preamp_saturation, the slice bench's gain.
+   * - DR-23
+     - serious
+     - The ladder's time constant left out TOP's capacitance.
+     - The DAC's cascodes at 2.5 uA per um, C_TOP about 0.14 pF, TOP relaxes with tau about 0.7 ns.
+     - staircase tap_err_mv, exact_codes.
+   * - DR-24
+     - moderate
+     - The 1/0.13 um input switches had 8 to 12 kohm at slow, so storage started off after a low
+       sample.
+     - 6/0.13 um switches, 1.0 kohm at 0.42 V at slow; EQ released 1.25 ns after RST's rise,
+       about 20 time constants of in+.
+     - own row memory on slice 15 at slow.
+   * - DR-25
+     - serious
+     - With the pair and the 3 x ladder, T15 still moved by -2.3 to +1.1 mV; a capacitor at TOP
+       turned the kick into a slow drift.
+     - The compact cascodes and decoupled VC (DR-23) without a capacitor at TOP; 2 pF at TOP made
+       T15 move by -7.2 mV (tt). A run of 30 conversions at 0.02 V then 30 at 0.38 V drifted by
+       0.056 mV at T15 (tt).
+     - staircase tap_err_mv and exact_codes at every corner; the recorded long run.

@@ -28,17 +28,17 @@ C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=VDDA}
 T {MP 10/0.13 um, gate TRKB: the PMOS of the TG. Below VIN = 0.4 V
 its VSG stays under |VT| at slow, so it adds little conduction;
 kept small for its junction load on VH and VIN} 90 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MND l=0.2u w=28.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MND l=0.2u w=31.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l9 lab=VH}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=TRKB}
 C {lab_pin.sym} 920 30 0 1 {name=l11 lab=VH}
 C {lab_pin.sym} 920 0 0 1 {name=l12 lab=VSSA}
-T {MND 28.8/0.2 um (8 of the 3.6 um fingers of MN, 0.67 x MN), gate
-TRKB, source and drain on VH: with Rs = 100 ohm about two thirds
-of the MN channel charge goes to the hold side; in a trial at MN
-= 36/0.2 um a half-size dummy left pedestals up to 11 mV (fast,
-VIN = 0); this one leaves 3.1 mV or less at tt, slow and fast
-(th bench)} 990 -20 0 0 0.15 0.15 {}
+T {MND 31.2/0.2 um (0.72 x MN), gate TRKB, source and drain on VH.
+It sets the pedestal near VIN = 0, which T1 takes almost whole
+because the trim corrects T15 by scaling the ladder: at 0.67 x
+the pedestal read -4.4 mV at 0 V (fast) and T1 sat 6 mV high;
+at 0.83 x it read 6 to 10 mV; 0.72 x reads -0.8 to 5.1 mV over
+the window at every corner (th bench)} 990 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MPD l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l13 lab=VH}
 C {lab_pin.sym} 880 -300 0 0 {name=l14 lab=TRK}

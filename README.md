@@ -13,19 +13,21 @@ trim DAC and a SystemVerilog controller complete it.
                                                   |         |           |
  IREF <- himara_trimdac ---- TOP -> himara_ladder | T1      | T2        | T15  (k x 25 mV)
  TRIM[4:0]     | VBP (tail bias) ------------> slice 1   slice 2  ...  slice 15
-               |                                  | Q1      | Q2        | Q15
+               +-> himara_vlb -- VLB --------->   | Q1      | Q2        | Q15
  CLK -> himara_phases (clock buffer, drivers) <-> himara_ctrl (SystemVerilog)
           TRK/TRKB RST LAT EQ -> T/H, slices        majority of 3, ones count -> DOUT[3:0], DCLK
 
- slice k = input switches (SHORT / CONNECT, ordered inside the slice) -> PMOS preamp (rppd loads,
-           EQ switch) -> 2 x Cc -> reset switches to VDDD -> StrongARM -> SR latch -> Qk
+ slice k = himara_front (switch logic, SHORT / CONNECT, PMOS preamp with rppd loads and EQ switch)
+           -> 2 x Cc -> reset switches to VLB -> StrongARM -> SR latch -> Qk
 ```
 
 One conversion is four periods of the 400 MHz clock: TRK 0 to 5.0 ns (the fall samples), RST 0 to
 2.5 ns (offset storage), release 2.5 to 5.0 ns (inside each slice: reset switches open, then SHORT,
 then CONNECT), LAT 7.5 to 10 ns, capture at 10.0 ns (the SR latches hold Q through LAT's fall), EQ
-from 8.75 ns until SHORT has closed again,
-DOUT at 12.5 ns and DCLK rising at 15.0 ns. Latency from the sampling instant to DOUT is 7.5 ns.
+from LAT's fall at 10.0 ns to 11.25 ns, held by each slice until its SHORT switch has closed, DOUT
+at 12.5 ns and DCLK rising at 15.0 ns. Latency from the sampling instant to DOUT is 7.5 ns. While
+RSTN is low the controller holds RST and TRK high and LAT and EQ low, so the comparators idle in
+offset storage with VH tracking, and every node has a DC path.
 
 ## Results
 
@@ -76,22 +78,24 @@ sign-off command. `signoff` judges every figure against the specification's lock
 last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means
 that everything that failed stands in signoff/pending, with its reason).
 
-    make          # netlists from xschem, the controller's co-simulation image, then the staircase
-                  # at the typical corner (trim, then 40 conversions), printing its codes
-    make check    # the unit tests of the measurement code (pytest), then `signoff run` on each
-                  # configuration in signoff/
+    make             # netlists from xschem and the controller's co-simulation image
+    make check       # the unit tests of the measurement code (pytest), then `signoff run` on
+                     # each configuration in signoff/
+    make staircase   # the whole converter at the typical corner: trim, then 40 conversions
+    make crossings   # each block's shortest bench at the crossings of the ranges (outside CI)
 
-`bash .ci/run` installs what the project uses, runs both, and prints signoff/pending.
+`bash .ci/run` checks for the tools, installs the Python packages it imports, runs `make` and
+`make check`, and prints signoff/pending and its own wall time.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| xschem/ | the leaf cells: himara_th, himara_ladder, himara_trimdac, himara_preamp, himara_latch, himara_slice, himara_phases |
+| xschem/ | the leaf cells: himara_th, himara_ladder, himara_trimdac, himara_vlb, himara_preamp, himara_front, himara_latch, himara_slice, himara_phases |
 | spice/himara_core.spice | the hand-written top level of the analog core |
 | rtl/ | himara_ctrl.sv, the controller, and its co-simulation wrapper |
-| benches/ | ngspice decks (trim, th, slice, headroom) and command benches (staircase, fullscale, levels) |
-| himara/ | measurement code: code counting, edge sampling, bisection, DNL/INL, the tester's trim routine, the chain |
+| benches/ | ngspice decks (trim, th, slice, headroom), command benches (staircase, fullscale, levels) and crossings.toml, the extra corners of `make crossings` |
+| himara/ | measurement code: code counting, edge sampling, bisection, DNL/INL, the tester's trim routine, the lighter chain, the levels deck, an ngspice session driven through a pipe |
 | tests/ | unit tests of that code; tests/cases/ holds the inputs they read |
 | signoff/ | himara.toml (cells, benches), the locked himara.limits.toml, and pending |
 | doc/ | design_review.rst (the review findings and their cover), design_notes.md (each design failure, its cause and fix) |

@@ -128,16 +128,18 @@ schematic netlists, not a sign-off bench.
    less charge at the preamp's inputs (a smaller pair) or a stiffer ladder, and it stays open in
    the design review.
 
-## The slow corner and the chain benches (open)
+## The slow corner and the chain benches
 
 18. **No operating point at slow with the latch side reset to VLB.** While RST is low the latch
     side of Cc touches only capacitors; with the reset level at VLB (0.80 V at slow) the PMOS reset
     switches, their bulk at VDDD, conduct weakly at -20 C: on the chain at 1.08 V, -20 C, LP and LN
     stayed 160 to 200 mV apart at the end of RST, and ngspice found no operating point (gmin
-    stepping, source stepping and the transient operating point failed). The staircase, fullscale
-    and levels benches stop with an error at slow. Not fixed yet: the planned fix is the
-    controller holding RST high during reset (the comparators idle in offset storage), the chain's
-    phase sources starting with RST high, and reset switches with their bulk on VLB and wider.
+    stepping, source stepping and the transient operating point failed). At tt every chain deck
+    fell back to a transient operating point that took 45 to 58 s and left the latch side at
+    0.46 V. Fix: the controller holds RST and TRK high and LAT and EQ low while RSTN is low, every
+    deck's phase sources start in that state, and a log that shows the fallback ("Transient op
+    started") fails the run. A whole-core chain of 20 ns at slow then found its operating point by
+    dynamic gmin stepping and ran in 29 s (scratch command bench, trim code 16, 0.2 V read as 7).
 
 19. **The levels deck does not reproduce the converter's levels while the taps are kicked.** With
     one slice per T/H, each slice's input sits near its own tap, so the SHORT switches dump little
@@ -154,3 +156,79 @@ schematic netlists, not a sign-off bench.
 21. **A bisection with decisions that ignored the input** printed DNL 1.0 from a levels run whose
     slices read the same whatever the input (an operating point found by gmin stepping with
     `rshunt`, which left the slices stuck). `rshunt` was taken out.
+
+## Second pass on the slice and the T/H
+
+22. **Reset switches too weak (DR-12).** A 1/0.13 um PMOS passing VLB reads 5 to 9 kohm, so 2.5 ns
+    of RST left a trace of the previous decision on Cc. Single-device decks read 1.06, 1.37 and
+    1.49 kohm at slow, tt and fast for 6/0.13 um with the bulk on VDDD; an NMOS passing VLB does not
+    conduct at slow. Fix: 6/0.13 um reset switches. The slice bench's reset_diff_mv (|LP - LN| at
+    RST's fall) went from 1.64 to 0.03 mV at tt.
+
+23. **Input switches with no overdrive at slow (DR-24).** A 1/0.13 um NMOS passing 0.42 V reads
+    10.1 kohm at slow, 4/0.13 um 1.69 kohm and 6/0.13 um 1.0 kohm (single-device decks). Fix:
+    SHORT, CONNECT and the always-on in- copy are 6/0.13 um, which puts the in+ time constant near
+    55 ps by calculation, far inside the 1.25 ns before EQ is released.
+
+24. **Systematic offset from unequal input capacitances (DR-13).** in+ carried two switch junctions
+    and a wire capacitor, in- one junction. When the reset switches open, LP and LN jump about
+    +80 mV in common mode, and through the pair's Cgd that jump bounced in+ and in- by amounts that
+    differed by 0.3 mV, which the storage kept. Fix: an always-off copy of CONNECT and an equal
+    wire load on in-. The slice's nominal offset went from -1.28 to -0.58 mV at tt. Most of the
+    first cut's -5.35 mV was the T/H pedestal, which the slice bench now measures apart
+    (pedestal_mv) and adds back, so vos_mv refers to VH.
+
+25. **VLB kicked by 30 reset switches.** In a scratch chain at slow, VLB rose by 34 mV at RST's
+    fall. A dummy reset switch on VLB, driven by RST, cancels that jump. What is left is the
+    latch side returning to VLB after LAT, which recovers with a time constant of about 20 ns.
+    With 2 pF on VLB it read 0 to -8.8 mV at RST's fall depending on history, with 6 pF
+    (63.2 x 63.2 um) 0 to -3.9 mV, against the 2 mV budget. It stays open (see the design review,
+    DR-12).
+
+26. **CONNECT kick on VH unsettled at 5.0 ns at slow.** The th bench at slow read settle_mv 1.10 mV
+    with 1 um input switches and 0.62 mV with 6 um ones, at VIN = 0.4 V, against 0.5 mV. At slow
+    CONNECT closed 0.63 ns after the slice's RST edge, behind a long-channel inverter, and VH then
+    recovered from -34 mV with a 0.37 ns time constant (scratch transient of the th deck). Fix:
+    CONNECT follows SHORT's opening through two short inverters and a NOR with 2.4 um PMOS, so it
+    closes 0.14 ns earlier at slow; the break before make at fast is still 72 to 89 ps (SHORT
+    below 0.5 V to CONNECT above 0.5 V, scratch transient). settle_mv read 0.36 mV at slow.
+
+27. **The th bench's settling read the sampling edge.** |VH - VIN| at the 90 % point of TRK's fall
+    read 7 to 13 mV at tt, because by then the switch's channel charge was already flowing and
+    pulled VIN itself 14 to 20 mV through Rs. Fix: VH is read against the source's level as the
+    controller's TRK line falls, before the driver moves the switch.
+
+
+28. **T1 six millivolts high at fast.** The staircase at fast read 31.25 mV as code 0, the only
+    wrong code of its run (`signoff sim ... staircase --corner fast --at fclk=400e6`, wrong_codes
+    1). The trim sets T15 by scaling the ladder, so an error common to every transition lands
+    almost whole on T1, and the T/H's pedestal near VIN = 0 was such an error: -4.4 mV at fast and
+    -2.7 mV at tt with the NMOS dummy at 0.67 x the switch (th bench). Fix: the dummy is 0.72 x
+    (31.2/0.2 um); the pedestal reads -0.8 to 5.1 mV over the window at every corner. A first try
+    at 0.83 x overshot to 6 to 10 mV.
+
+## Benches that stand for the converter
+
+29. **The lighter chain reads T15 0.47 mV above the whole core.** Two recorded runs at tt bisected
+    T15 on both with 8 halvings: 372.11 against 371.64 mV (code 15, two conversions a step) and
+    375.70 against 375.23 mV (code 16, one conversion a step), against the 0.3 mV the plan asks.
+    Fourteen latches added on LAT left the chain's figure unchanged, so the likely cause is the
+    kickback of the 14 missing latches through Cc, which the stand-ins leave out. It is 12 % of a
+    trim step. Open.
+
+30. **The levels deck's transitions sit 2 to 4 mV below the whole core's.** With trim code 16, T1,
+    T8 and T15 bisected on the whole core and on the levels deck (scratch command benches, one
+    transient each, 7 halvings) read:
+
+    | corner | T1 core / levels | T8 core / levels | T15 core / levels |
+    |---|---|---|---|
+    | tt | 28.84 / 26.03 | 199.61 / 197.11 | 375.08 / 371.95 |
+    | slow | 28.13 / 24.38 | 215.22 / 213.03 | 407.31 / 403.56 |
+    | fast | 29.93 / 28.06 | 185.24 / 182.74 | 345.86 / 342.42 |
+
+    These runs used the T/H with its 0.67 x dummy (note 28). Each T/H of the levels deck drives
+    one slice instead of fifteen, so its pedestal is about three times larger, and the levels
+    deck's trip offsets fall linearly across the window (+4.4 to -6.9 mV at fast). The
+    differences T15 - T1 agree within 0.3 mV at tt and slow and 1.6 mV at fast, so DNL and INL
+    against the end-point line are little affected, but the absolute levels do not agree within
+    1 mV and the levels bench does not stand for the converter's absolute levels. Open.
