@@ -178,16 +178,18 @@ bench and corner of the schematic run that produced it.
      - The latch-side reset switches (1/0.13 um PMOS) read 6.7 to 8.6 kohm, and memory_mv read
        5.5 to 6.6 mV at tt.
      - Reset switches 6/0.13 um (1.06 to 1.49 kohm), one shared VLB with 6 pF and a dummy reset
-       switch. memory_mv -0.02 to 0.06 mV and reset_diff_mv 0.01 to 0.09 mV at the three corners
-       (slice bench). VLB still moves by up to 3.9 mV with history at slow against its 2 mV budget
-       (scratch chain, three attempts in the design notes); open.
+       switch. memory_mv -0.105 to +0.019 mV and reset_diff_mv 0.03 to 0.10 mV at the three
+       corners (slice bench, CI run of commit 4adfe32). VLB still moves by up to 3.9 mV with
+       history at slow against its 2 mV budget (scratch chain, three attempts in the design
+       notes); open.
      - own row memory on slice 15 at every corner; slice bench reset_diff_mv.
    * - DR-13
      - moderate
      - The slice's systematic offset read -5.35 mV.
      - Most of it was the T/H pedestal, which the slice bench now measures apart; the rest came
        from unequal capacitance on in+ and in-, now matched by an always-off CONNECT copy and an
-       equal wire load. vos_mv -0.58, 0.00 and -1.06 mV at tt, slow and fast.
+       equal wire load. vos_mv -0.66, -0.03 and -1.04 mV at tt, slow and fast (CI run of commit
+       4adfe32).
      - own row systematic_offset on slice 15 at every corner.
    * - DR-14
      - serious
@@ -223,7 +225,7 @@ bench and corner of the schematic run that produced it.
      - Reset state first, searches in one transient through an ngspice pipe, the lighter chain,
        one conversion a step where memory does not matter, halvings set by each row's resolution,
        reltol 1e-3 only for the trim search, where a die bisected both ways agreed.
-     - the README's run table from the CI run.
+     - the README's run table from the CI run: 217.6 CPU-min in all, over the 150 planned; open.
    * - DR-19
      - minor
      - The trim routine returned a code when code 0 already read below 15.
@@ -238,7 +240,8 @@ bench and corner of the schematic run that produced it.
    * - DR-21
      - serious
      - A ladder 4 x stiffer breaks the power limit.
-     - 3 x, paid for by one 40 uA VLB in place of 15 x 10 uA: staircase power_mw 2.55 mW at tt.
+     - 3 x, paid for by one 40 uA VLB in place of 15 x 10 uA: staircase power_mw 2.551 mW at tt
+       (CI run of commit 4adfe32).
      - power row.
    * - DR-22
      - serious

@@ -32,43 +32,72 @@ offset storage with VH tracking, and every node has a DC path.
 ## Results
 
 Every figure below is from the schematic (xschem netlists of the leaf cells with estimated wire
-loads; no layout is drawn yet), from one `bash .ci/run` in a clean clone of commit 2390d16 on
-2026-12-20 (8 cores), unless the row names another run; the commits after it change documents,
-signoff/pending and one shared function of the fullscale and levels benches. "open" rows stand in signoff/pending
-with their reasons; doc/design_notes.md says what was tried.
+loads; no layout is drawn yet), from one `bash .ci/run` in a clean clone of commit 4adfe32 on
+2026-12-21 (8 cores, ended SIGNOFF OPEN), unless the row names another run. The commits after it
+change documents only. Rows marked open stand in signoff/pending with their reasons, and
+doc/design_notes.md says what was tried.
 
 | row (limit) | figure | corner | result | state |
 |---|---|---|---|---|
-| function_tt (0 codes) | staircase.code_faults | tt | 0 | met |
-| function (0 codes) | staircase.code_faults | tt, fast / slow | 0, 0 / no operating point at -20 C | open |
-| power (<= 2.6 mW) | staircase.power_mw | tt | 2.30 mW (VDDA and VDDD, every transistor of the core) | met |
-| code_150msps (stretch, 0) | staircase.wrong_codes | slow, 600 MHz | no operating point at -20 C | stretch |
-| offset_sigma (<= 3 mV) | slice.vos_mv, sigma of 30 samples | tt | 2.07 mV (mean -5.35 mV) | met |
-| preamp_saturation (>= 0) | headroom.sat_margin_mv | slow | 18.7 mV | met |
-| dnl (<= 0.5 LSB, 6 samples) | levels.dnl_lsb | tt / fast / slow | 0.16 to 0.29 / 0.23 to 0.37 (0.03 without mismatch) / no operating point | open |
-| inl (<= 0.5 LSB, 6 samples) | levels.inl_lsb | tt / fast / slow | 0.14 to 0.30 / 0.16 to 0.32 (0.08 without mismatch) / no operating point | open |
-| full_scale (+-0.5 LSB) | fullscale.fs_error_lsb | tt and fast: 5 of 8 points / the rest, slow | +0.0125 to +0.0625 / no operating point at -20 C (tt both supplies, fast 1.08 V) and at slow | open |
-| trim_span_down (>= 15 %) | trim.span_down_pct | tt, slow, fast | 15.27, 15.27, 15.27 % | met |
-| trim_span_up (>= 15 %) | trim.span_up_pct | tt, slow, fast | 15.27, 15.27, 15.27 % | met |
-| trim_step (<= 1 %) | trim.step_max_pct | tt, slow, fast | 0.985, 0.985, 0.985 % | met |
+| function_tt, function (0 codes) | staircase.code_faults | tt, slow, fast | 0, 0, 0 | met |
+| exact_codes, own (0 codes) | staircase.wrong_codes | tt, slow, fast | 0, 0, 0 | met |
+| power (<= 2.6 mW) | staircase.power_mw | tt | 2.551 mW | met |
+| code_150msps (stretch, 0 codes) | staircase.wrong_codes | slow, 600 MHz | 3 | stretch, missed |
+| offset_sigma (<= 3 mV) | slice.vos_mv, sigma of 30 samples | tt | 1.93 mV | met |
+| systematic_offset, own (+-2 mV) | slice.vos_mv | tt, slow, fast | -0.66, -0.03, -1.04 mV | met |
+| memory, own (+-1 mV) | slice.memory_mv | tt, slow, fast | -0.105, -0.026, +0.019 mV | met |
+| preamp_saturation (>= 0 mV) | headroom.sat_margin_mv | slow | 18.3 mV | met |
+| dnl (<= 0.5 LSB, 6 samples) | levels.dnl_lsb | tt, slow, fast | worst 0.416 (fast, sample 6); 0.03 to 0.07 without mismatch | met |
+| inl (<= 0.5 LSB, 6 samples) | levels.inl_lsb | tt, slow, fast | worst 0.373 (fast, sample 2); 0.07 to 0.14 without mismatch | met |
+| full_scale (+-0.5 LSB, 12 points) | fullscale.fs_error_lsb | tt, slow, fast at 1.08 and 1.32 V, -20 and 85 C | -0.075 to +0.125 LSB | met |
+| trim_span_down, trim_span_up (>= 15 %) | trim.span_down_pct, span_up_pct | tt, slow, fast | 15.253 to 15.266 % | met |
+| trim_step (<= 1 %) | trim.step_max_pct | tt, slow, fast | 0.9846 to 0.9850 % | met |
+| th_ron, own (<= 170 ohm) | th.ron_max_ohm | tt, slow, fast | 40.7, 83.0, 32.0 ohm | met |
+| th_hd2, own (<= -40 dBc) | th.hd2_dbc | tt, slow, fast | -53.5, -43.9, -68.3 dBc | met |
+| th_pedestal, own (<= 6 mV) | th.pedestal_mv | tt, slow, fast | 5.13, 4.85, 4.78 mV | met |
+| th_settle, own (<= 0.5 mV) | th.settle_mv | tt, slow, fast | 0.20, 0.36, 0.18 mV | met |
 | sndr, sndr_stretch, model_agreement | levels (model) | all | the model is not built | open |
 | logic_bench, logic_reset, flow_* | rtl, flow | - | not built | open |
 
-Figures without a row, from the same run: the staircase read wrong_codes 12 at tt and 9 at fast
-(each one code high, on a level 6.25 mV below a transition) and tap_err_mv 53.1 at tt and 46.4
-at fast (the ladder disturbance of DR-8, open); the trim routine chose code 12 at tt and 20 to 23
-at fast; the slice bench read memory_mv 5.5 to 6.6 mV (tt, 30 samples), gain 2.8 to 3.0 and an
-input-referred noise estimate from .noise of about 0.41 mV rms. The th bench (run by `signoff sim
-... th`, before the slice's last change) read ron_max_ohm 40.7 / 83.0 / 32.0, hd2_dbc -57.8 /
--44.9 / -59.5 and pedestal_mv 2.33 / 2.15 / 3.04 at tt / slow / fast.
+Figures without a row, from the same run: the trim routine chose code 17 at tt, 8 at slow and 26 at
+fast without mismatch; staircase.tap_err_mv (the largest deviation of any tap from its DC value at
+LAT's rise) read 0.37, 0.57 and 0.27 mV at tt, slow and fast; the slice bench read gain 3.22, 3.68
+and 2.71, attenuation 0.88, 0.89 and 0.87, reset_diff_mv 0.04, 0.10 and 0.03 mV, and noise_uv 545,
+478 and 651 uV (an estimate from .noise, covering the preamp at both instants and the StrongARM)
+at tt, slow and fast.
 
-Run time: the whole `bash .ci/run` took about 82 minutes, on a machine that other simulations
-shared for its first 40 minutes. Wall time of each bench's runs in that
-run (one ngspice thread a run, eight runs at a time): staircase 4 runs, 62 min in all (two ran to
-the end, about 30 min each; the slow ones stopped at the operating point); slice 30 runs, 109 min;
-levels 21 runs, 250 min; fullscale 12 runs, 55 min (most stopped at the operating point); trim,
-headroom and th under a minute each. DR-7's budget of about 25 minutes on 8 cores is not met.
+### Run cost
 
+The table gives each bench's runs in that CI run and their CPU time, taken from each run folder's
+first and last file times (one ngspice thread a run, eight runs at a time on 8 cores). The whole
+`bash .ci/run` took 28.4 minutes of wall time and 217.6 CPU-minutes (`time`). That is over the
+150 CPU-minutes planned for the schematic, and on a 2-core machine it would take about 110 minutes
+of CI's 120.
+
+| bench | runs | CPU-min a run | CPU-min |
+|---|---|---|---|
+| staircase | 4 (tt, slow, fast, slow at 600 MHz) | 15.6 | 62.3 |
+| levels | 21 (6 samples and one nominal run at each corner) | 3.8 | 80.2 |
+| slice | 33 (30 samples at tt, one nominal run at each corner) | 1.5 | 50.0 |
+| fullscale | 12 (4 points at each corner) | 1.9 | 22.3 |
+| th | 3 | 2.1 | 6.3 |
+| trim | 3 | 0.07 | 0.2 |
+| headroom | 1 | 0.16 | 0.2 |
+
+### Crossings
+
+`make crossings` ran trim, th, headroom and slice once at three extra corners, outside CI, on the
+design of commit c7d0d7a (the T/H's NMOS dummy was still 0.67 x, see design note 28). The slow and
+cold crossing is the slow corner itself.
+
+| crossing | what ran | what it read |
+|---|---|---|
+| ff, 1.08 V, 85 C, bcs passives | trim, th, headroom, slice | every trim, th, memory and offset row met; headroom sat_margin_mv -131 mV (a pair device at VIN = 0) |
+| ss, 1.08 V, -20 C, bcs passives | trim, th, headroom, slice | every row met; sat_margin_mv 57.7 mV |
+| ff, 1.32 V, 85 C, wcs passives | trim, th, headroom, slice | every trim, th, memory and offset row met; sat_margin_mv -190 mV, and -27 mV in storage |
+
+The specification asks for saturation at slow, 1.08 V, -20 C, where it holds; the two fast
+crossings stay listed in signoff/pending until the preamp is mended for them.
 
 ## Building and testing
 
