@@ -1,13 +1,6 @@
-* himara_core: the analog core of Himara, a 4-bit 100 MS/s flash ADC on IHP SG13G2.
-* Hand-written top level over the leaf cells (xschem netlists in build/xschem/):
-*   himara_th       CMOS track-and-hold, VIN -> VH
-*   himara_trimdac  IREF mirror, 86u fixed + 1, 2, 4, 8, 16u steered by TRIM[4:0], -> TOP; VBP
-*   himara_ladder   16 rppd segments from TOP to VSSA, taps T1..T15 at k x 25 mV
-*   himara_slice    15 comparators: OOS preamp, Cc, StrongARM + SR latch; Qk = 1 when VH > Tk
-*   himara_phases   clock input buffer and the drivers of TRK/TRKB, RST, LAT and EQ
-* The controller (rtl/himara_ctrl.sv) is not in this netlist: it takes CLKO and Q1..Q15 and makes
-* TRK_I, RST_I, LAT_I, EQ_I, DOUT[3:0] and DCLK; benches run it through d_cosim.
-* Each slice is its own instance, so each draws its own mismatch.
+* himara_core
+* Each slice is its own instance, so each draws its own mismatch. The controller is not in this
+* netlist: benches run it through d_cosim on CLKO, Q1..Q15 and the four phase lines.
 
 .subckt himara_core VIN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK CLKO TRK_I RST_I LAT_I EQ_I
 + Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDA VSSA VDDD VSSD

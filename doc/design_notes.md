@@ -105,7 +105,7 @@ schematic netlists, not a sign-off bench.
     its drain (80 uA x 5 kohm, wcs) rises within Vdsat of its source. Fix: loads of 4.75 kohm
     (1/18 um rppd); sat_margin_mv 18.66 at slow (headroom bench), gain 2.8 to 3.0 at tt.
 
-## Ladder and slices together (open)
+## Ladder and slices together
 
 8. **Ladder taps disturbed far beyond the 0.5 mV budget (DR-8).** The staircase at tt (schematic,
    `make staircase`, 400 MHz) printed tap_err_mv = 54.7 and 12 wrong codes (each the code above,
@@ -124,9 +124,9 @@ schematic netlists, not a sign-off bench.
    kick within 1 mV by 7.5 ns, but the static part stays, 34 mV across the window at TOP with
    3 pF); a 3 pF capacitor on the DAC's cascode gate (no change); a series 1 kohm between DAC and
    TOP (no change); thinner DAC cascodes (no change); precharging in+ to VSSA before SHORT (the
-   static part stayed signal-dependent, 45 mV across the window at TOP). Not fixed yet: it needs
-   less charge at the preamp's inputs (a smaller pair) or a stiffer ladder, and it stays open in
-   the design review.
+   static part stayed signal-dependent, 45 mV across the window at TOP). It was fixed in the
+   second pass (notes 31 to 33): a 32/0.13 um pair, a ladder and DAC three times stiffer and a DAC
+   with less capacitance at TOP.
 
 ## The slow corner and the chain benches
 
@@ -145,8 +145,7 @@ schematic netlists, not a sign-off bench.
     one slice per T/H, each slice's input sits near its own tap, so the SHORT switches dump little
     charge into the ladder; in the converter all 15 in+ come from one VH. At tt and the same trim
     code the levels deck put T15 at 357.2 mV and the chain at 375.9 mV. Cause: the ladder
-    disturbance of note 8. Its DNL and INL stand for the slices on a quiet ladder until that is
-    fixed.
+    disturbance of note 8, since fixed; what remains between the two decks is in note 30.
 
 20. **reltol 1e-3 moved a decision.** On the chain, reltol 1e-3 moved VH by 0.9 mV and flipped a
     decision near its trip point, so the bisecting benches (slice, fullscale, levels, the trim
@@ -232,3 +231,60 @@ schematic netlists, not a sign-off bench.
     differences T15 - T1 agree within 0.3 mV at tt and slow and 1.6 mV at fast, so DNL and INL
     against the end-point line are little affected, but the absolute levels do not agree within
     1 mV and the levels bench does not stand for the converter's absolute levels. Open.
+
+## Second pass on the ladder and the trim DAC
+
+31. **Taps pulled by the preamps' CONNECT kick.** With the 32/0.13 um pair and the first cut's
+    ladder and DAC, T15 at 7.4 to 7.5 ns moved by -10.9 to +1.5 mV (whole core at tt, phase
+    lines). TOP is fed by a current with 3.94 kohm to ground, and the DAC's 117 cascode drains of
+    4/1 um put about 0.35 pF on it, so the kick of -60 to -80 mV at TOP relaxed with a time
+    constant of 2 to 3 ns. Fix: the ladder three times stiffer (three 2/1.635 um strips a segment,
+    82 ohm) and DAC units of 3 uA with compact 1.2/0.3 um cascodes at 2.5 uA per um, so that C_TOP
+    is about 0.14 pF and TOP relaxes in about 0.7 ns. A 3 x DAC that kept the first cut's cascodes
+    read -0.63 mV, with compact cascodes -0.32 mV (tt, 6 conversions). A 2 pF capacitor at TOP
+    made it -7.2 mV, since a current-fed TOP with a capacitor turns the kick into a slow error.
+
+32. **The cascode bias followed TOP.** The kick coupled through the cascodes' Cgd into VC, and the
+    mirrors' drains carried it back into TOP. 1 pF from VC to VDDA took the worst slow case from
+    1.17 to 0.56 mV (eight conversions chosen as the worst sequence); 2 pF is kept (note 34).
+
+33. **DAC headroom at slow after the denser cascodes.** The unit mirror had 193 mV of VSD at slow,
+    code 31, 43 mV above its Vdsat. Fix: the cascode bias device MB at 1/8 um; the mirror then
+    has 279 mV and the cascode 290 mV against Vdsat of 150 and 148 mV (trim bench at slow).
+
+34. **TOP settled slowly after a trim change.** With the cascodes steered by their gates, each
+    switching gate dumped its charge into VC, which jumped by 44 mV and recovered over about
+    200 ns; TOP was still 5.9 mV off 20 ns after the code went from 15 to 16 (DAC and ladder at
+    tt), and a trim search that decides one conversion after each change chose 15 or 17 where
+    the die needs 16. Fix: static cascode gates with PMOS switches below them, their inverters
+    returning to VSSA. TOP now lands within 0.08 to 1.24 mV of its new value 20 ns after any of
+    the codes tried (0.08 mV at slow for 15 to 16). It cost a little of the tap error at slow
+    (0.56 to 0.77 mV with 1 pF on VC), which 2 pF on VC brings back to 0.67 mV.
+
+35. **The trim bench drove TRIM at the wrong level.** Its own `.param vddd=1.2` came after
+    signoff's parameters and won, so at slow and fast TRIM sat at 1.2 V on a 1.08 or 1.32 V
+    supply. Fix: TRIM is driven from {vdd}, the VDDA level the core's benches use.
+
+## Second pass on the benches
+
+36. **The staircase expected a TRK rise at every conversion.** In the reset state TRK is already
+    high, so conversion 0 has no rising edge and both tt runs failed after 15 to 20 CPU-minutes.
+    Fix: conversions are found by TRK's fall.
+
+37. **A mismatch pad too slow to parse.** The lighter chain keeps the draws of the DAC, the ladder
+    and slice 15 equal to the core's by a pad of parameters that draws what the missing parts
+    would have. One `.param` line a draw (8456 lines) added 12.7 s of parsing to every chain deck,
+    and a chained sum crashed ngspice on its stack. Fix: 200 draws a line, 0.1 s.
+
+38. **reltol 1e-3 for the searches.** The trim search chose code 16 at both 1e-4 and 1e-3 (tt, 57
+    against 35 CPU-s), so it runs at 1e-3. T15 bisected at 1e-3 read 0.78 mV below 1e-4 and the
+    levels 0.75 to 2.25 mV below, more than their resolution, so they stay at 1e-4.
+
+39. **The run cost stays over its budget.** The CI run of commit 4adfe32 took 217.6 CPU-minutes
+    against the 150 planned for the schematic (README, run cost). The levers taken were the reset
+    state, searches in one transient through a pipe, the lighter chain, one conversion a step where
+    memory does not matter (T15 read 372.31 against 372.11 mV with two), KLU on the command
+    benches' decks (the same T15 in 115 against 231 CPU-s), and halvings set by each row's
+    resolution. The staircase (15.6 CPU-min a run) and the levels bench (3.8) are the largest
+    parts. Open.
+
