@@ -71,8 +71,8 @@ at tt, slow and fast.
 The table gives each bench's runs in that CI run and their CPU time, taken from each run folder's
 first and last file times (one ngspice thread a run, eight runs at a time on 8 cores). The whole
 `bash .ci/run` took 28.4 minutes of wall time and 217.6 CPU-minutes (`time`). That is over the
-150 CPU-minutes planned for the schematic, and on a 2-core machine it would take about 110 minutes
-of CI's 120.
+150 CPU-minutes planned for the schematic and the 200 allowed for the whole run, and on a 2-core
+machine it would take about 110 minutes of CI's 120; it stands in signoff/pending as run_cost.
 
 | bench | runs | CPU-min a run | CPU-min |
 |---|---|---|---|
