@@ -66,6 +66,11 @@ and 2.71, attenuation 0.88, 0.89 and 0.87, reset_diff_mv 0.04, 0.10 and 0.03 mV,
 478 and 651 uV (an estimate from .noise, covering the preamp at both instants and the StrongARM)
 at tt, slow and fast.
 
+The levels bench bisects each slice on its own T/H, so its T/Hs carry one slice each. Against the
+whole core at trim code 16 its T1, T8 and T15 sit 3.4 to 6.3 mV lower at every corner, while the
+spans T15 - T1 agree within 1 mV (scratch runs on commit c094397's design, design note 30): its DNL
+and INL stand for the converter, its absolute levels do not.
+
 ### Run cost
 
 The table gives each bench's runs in that CI run and their CPU time, taken from each run folder's

@@ -215,22 +215,22 @@ schematic netlists, not a sign-off bench.
     kickback of the 14 missing latches through Cc, which the stand-ins leave out. It is 12 % of a
     trim step. Open.
 
-30. **The levels deck's transitions sit 2 to 4 mV below the whole core's.** With trim code 16, T1,
-    T8 and T15 bisected on the whole core and on the levels deck (scratch command benches, one
-    transient each, 7 halvings) read:
+30. **The levels deck's transitions sit 3 to 6 mV below the whole core's.** With trim code 16, T1,
+    T8 and T15 bisected on the whole core and on the levels deck (scratch command benches on the
+    design of commit c094397, one transient each, 7 halvings, each level within 0.16 mV) read:
 
     | corner | T1 core / levels | T8 core / levels | T15 core / levels |
     |---|---|---|---|
-    | tt | 28.84 / 26.03 | 199.61 / 197.11 | 375.08 / 371.95 |
-    | slow | 28.13 / 24.38 | 215.22 / 213.03 | 407.31 / 403.56 |
-    | fast | 29.93 / 28.06 | 185.24 / 182.74 | 345.86 / 342.42 |
+    | tt | 25.71 / 20.40 | 197.11 / 192.43 | 372.89 / 367.89 |
+    | slow | 25.63 / 20.32 | 213.03 / 209.59 | 405.74 / 401.06 |
+    | fast | 26.18 / 20.87 | 181.81 / 176.18 | 342.74 / 336.48 |
 
-    These runs used the T/H with its 0.67 x dummy (note 28). Each T/H of the levels deck drives
-    one slice instead of fifteen, so its pedestal is about three times larger, and the levels
-    deck's trip offsets fall linearly across the window (+4.4 to -6.9 mV at fast). The
-    differences T15 - T1 agree within 0.3 mV at tt and slow and 1.6 mV at fast, so DNL and INL
-    against the end-point line are little affected, but the absolute levels do not agree within
-    1 mV and the levels bench does not stand for the converter's absolute levels. Open.
+    Each T/H of the levels deck drives one slice instead of fifteen, so its pedestal is about
+    three times the core's and every transition of that deck sits lower by about as much. The
+    spans T15 - T1 agree within 0.3, 0.6 and 1.0 mV at tt, slow and fast, so DNL and INL against
+    the end-point line stand, but the absolute levels do not agree within 1 mV, and the levels
+    bench does not stand for the converter's absolute levels. The same record on the T/H with its
+    0.67 x dummy (note 28) read the levels deck 1.9 to 3.8 mV low. Open.
 
 ## Second pass on the ladder and the trim DAC
 
