@@ -34,7 +34,7 @@ offset storage with VH tracking, and every node has a DC path.
 Every figure below is from the schematic (xschem netlists of the leaf cells with estimated wire
 loads; no layout is drawn yet), from one `bash .ci/run` in a clean clone of commit 4adfe32 on
 2026-12-21 (8 cores, ended SIGNOFF OPEN), unless the row names another run. The commits after it
-change documents only. Rows marked open stand in signoff/pending with their reasons, and
+change documents, comments and signoff/pending only. Rows marked open stand in signoff/pending with their reasons, and
 doc/design_notes.md says what was tried.
 
 | row (limit) | figure | corner | result | state |
