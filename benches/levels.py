@@ -14,12 +14,15 @@ from himara import bench, chain, levels, measure      # noqa: E402
 
 HALF_WINDOW = 0.020
 HALVINGS = 5
+# reltol 1e-3 took the deck from 190 to 70 CPU seconds at tt; one die bisected both ways moved
+# 12 of the 15 levels by one step (1.25 mV) and DNL not at all
+RELTOL = 1e-3
 
 
 def main():
     s = bench.Setting()
     trim = chain.trim(s)
-    tk, taps = levels.transition_levels(s, trim.code, HALF_WINDOW, HALVINGS)
+    tk, taps = levels.transition_levels(s, trim.code, HALF_WINDOW, HALVINGS, reltol=RELTOL)
     _, _, dnl, inl, lsb = measure.dnl_inl(tk)
 
     print(f"trim_code = {trim.code}")

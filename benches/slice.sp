@@ -4,6 +4,9 @@
 * them a level
 .option rshunt=1e12
 
+* reltol 1e-3 halves the run; one die bisected both ways at tt agreed within a step
+.option reltol=1e-3
+
 * default for running by hand; signoff's .param lines come last and win
 .param vddd=1.2
 
@@ -60,7 +63,7 @@ save v(x15.xl.x1)
 
 * conversions come in pairs (far, test); far levels are the window's ends plus margin, so the
 * previous decision on slice 15 is made from either end
-set nh = 9
+set nh = 7
 set halfwin = 0.02
 set farhi = 0.42
 set farlo = 0.0
