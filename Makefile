@@ -10,8 +10,8 @@ CELLS      := himara_th himara_ladder himara_trimdac himara_vlb himara_front him
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 SYMBOLS    := $(wildcard xschem/*.sym)
 
-.PHONY: all netlists staircase check unit signoff crossings clean
-all: netlists rtl
+.PHONY: all netlists layout staircase check unit signoff crossings clean
+all: netlists rtl layout
 
 include mk/rtl.mk
 
@@ -25,6 +25,22 @@ build/xschem/%.spice: xschem/%.sch $(SYMBOLS) $(wildcard xschem/*.sch)
 	  { echo "xschem failed on $< (a symbol missing? plain capacitors are devices/capa.sym)"; \
 	    grep -i 'not found\|error\|missing' $@; rm -f $@; exit 1; }
 
+# the slice without its estimated wire loads (lvs_ignore), as LVS compares it with the drawn slice
+build/xschem/lvs/%.spice: xschem/%.sch $(SYMBOLS) $(wildcard xschem/*.sch)
+	@mkdir -p build/xschem/lvs $(XHOME)/.xschem
+	cd xschem && HOME=$(XHOME) xschem --rcfile $(XSCHEM_RC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o ../build/xschem/lvs -N $*.spice $*.sch
+	@test -s $@ && ! grep -qi 'not found\|error\|missing' $@ || { rm -f $@; exit 1; }
+
+# the drawn slice; Magic runs in an emptied folder, so that no saved cell is read back
+layout: build/layout/himara_slice.gds build/xschem/lvs/himara_slice.spice
+
+build/layout/himara_slice.gds: layout/himara_slice.tcl
+	rm -rf build/layout && mkdir -p build/layout $(XHOME)
+	cd build/layout && HOME=$(XHOME) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/himara_slice.tcl </dev/null
+	@test -s $@ || { echo "the layout script did not write $@"; exit 1; }
+
 # the whole converter at the typical corner: trim, then the staircase; prints its codes
 staircase: netlists rtl
 	signoff sim signoff/himara.toml staircase --corner tt --at fclk=400e6
@@ -36,7 +52,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 # each block's shortest bench at the crossings of the ranges, outside CI

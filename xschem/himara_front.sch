@@ -41,10 +41,10 @@ C {lab_pin.sym} -280 180 0 1 {name=l152 lab=INND}
 C {lab_pin.sym} -280 150 0 1 {name=l153 lab=VSSA}
 T {always-off copy of CONNECT: in- then carries the same switches and wire as in+, so the
 common-mode kick of the reset switches opening bounces both alike} -250 160 0 0 0.15 0.15 {}
-C {capa.sym} 1000 -300 0 0 {name=CW4 value=2f m=1}
+C {capa.sym} 1000 -300 0 0 {name=CW4 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1000 -330 0 1 {name=l154 lab=INND}
 C {lab_pin.sym} 1000 -270 0 1 {name=l155 lab=VSSA}
-C {capa.sym} 900 -300 0 0 {name=CW3 value=2f m=1}
+C {capa.sym} 900 -300 0 0 {name=CW3 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 900 -330 0 1 {name=l40 lab=INX}
 C {lab_pin.sym} 900 -270 0 1 {name=l41 lab=VSSA}
 T {wire-load estimates} 700 -250 0 0 0.15 0.15 {}

@@ -42,10 +42,10 @@ C {lab_pin.sym} 20 50 0 1 {name=l19 lab=OUTP}
 C {lab_pin.sym} 20 20 0 1 {name=l20 lab=VSSA}
 T {EQ switch: about 0.5 kohm against 10 kohm between the outputs; erases the previous decision
 before offset storage} 60 10 0 0 0.15 0.15 {}
-C {capa.sym} 300 -130 0 0 {name=C1 value=3f m=1}
+C {capa.sym} 300 -130 0 0 {name=C1 value=3f m=1 lvs_ignore=open}
 C {lab_pin.sym} 300 -160 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 300 -100 0 1 {name=l22 lab=VSSA}
-C {capa.sym} 400 -130 0 0 {name=C2 value=3f m=1}
+C {capa.sym} 400 -130 0 0 {name=C2 value=3f m=1 lvs_ignore=open}
 C {lab_pin.sym} 400 -160 0 1 {name=l23 lab=OUTN}
 C {lab_pin.sym} 400 -100 0 1 {name=l24 lab=VSSA}
 T {wire-load estimates, preamp to Cc} 300 -80 0 0 0.15 0.15 {}

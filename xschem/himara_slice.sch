@@ -53,10 +53,10 @@ C {lab_pin.sym} 320 -520 0 1 {name=l42 lab=VLB}
 C {lab_pin.sym} 320 -550 0 1 {name=l43 lab=VDDD}
 T {dummy on VLB, driven the other way: takes back the charge that the two reset switches put
 on the shared VLB as they open and close (30 of them moved VLB by 30 to 55 mV at slow)} 460 -570 0 0 0.15 0.15 {}
-C {capa.sym} 700 -300 0 0 {name=CW1 value=2f m=1}
+C {capa.sym} 700 -300 0 0 {name=CW1 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 700 -330 0 1 {name=l36 lab=LP}
 C {lab_pin.sym} 700 -270 0 1 {name=l37 lab=VSSD}
-C {capa.sym} 800 -300 0 0 {name=CW2 value=2f m=1}
+C {capa.sym} 800 -300 0 0 {name=CW2 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 800 -330 0 1 {name=l38 lab=LN}
 C {lab_pin.sym} 800 -270 0 1 {name=l39 lab=VSSD}
 T {wire-load estimates} 700 -250 0 0 0.15 0.15 {}
