@@ -71,8 +71,9 @@ First review
      - serious
      - DOUT and DCLK change together: a code read on DCLK can be half old, half new.
      - DOUT registered at 12.5 ns, DCLK rising at 15.0 ns (2.5 ns setup, 7.5 ns hold).
-     - staircase reads DOUT at DCLK's rise and counts steps down; the controller's own bench
-       (DOUT stable around DCLK) is not built yet.
+     - staircase reads DOUT at DCLK's rise and counts steps down; the rtl bench checks DOUT
+       stable from 1 ns before to 1 ns after DCLK's rise (logic_bench), and the flow holds every
+       output within half a period of its clock edge.
    * - DR-7
      - serious
      - The rows imply more simulation than CI's time allows.
@@ -98,7 +99,7 @@ First review
      - power_mw misses the controller and the DAC's dump current.
      - power_mw is every transistor of the core over the staircase, the dump included; the
        controller's power from the flow's report is to be reported beside it.
-     - staircase power_mw; the flow (not built yet).
+     - staircase power_mw; flow.power_mw (report_power at the typical Liberty corner).
 
 Second reading of the plan
 --------------------------
@@ -127,9 +128,13 @@ Second reading of the plan
      - The capture moved to 10.0 ns (rising edge, as LAT falls; the SR latches hold Q until the
        next LAT), so the loop has 2.5 ns: LAT to Q measured 0.89 to 1.01 ns at slow with 2 mV
        (scratch transient of himara_latch at 0.80 V common mode), where 8.75 ns left about
-       1.1 ns. DOUT still changes at 12.5 ns. The flow is still to time LAT out to the capture
-       as one path with that delay.
-     - staircase at every corner (codes read at the stated latency); the flow (pending).
+       1.1 ns. DOUT still changes at 12.5 ns. The flow then found the vote and ones count too
+       slow for the 2.5 ns from that capture to DOUT at the kit's slow Liberty corner (setup
+       slack -0.35 ns after floorplan repair), so DOUT now registers Q through them at 12.5 ns,
+       5 ns after LAT's rise, while the SR latches hold it. The flow times LAT out through the
+       LAT to Q measured on transistors (benches/lat_to_q.sp) and back into DOUT as one path.
+     - staircase at every corner (codes read at the stated latency); flow_setup_slow,
+       flow_hold_slow, flow_setup_fast, flow_hold_fast.
    * - R2-3
      - serious
      - A trim search that keeps the highest code still reading 15 leaves T15 0.5 to 1.5 steps low.
@@ -163,8 +168,9 @@ bench and corner of the schematic run that produced it.
        phase sources start in that state; a log that shows the transient fallback fails the run.
        The slow chain now solves by dynamic gmin stepping.
      - staircase at every corner from RSTN low, its first conversion counted; every command bench
-       (bench.run_ngspice and the pipe session reject the fallback). The controller's reset test is
-       not built yet (logic_reset, pending).
+       (bench.run_ngspice and the pipe session reject the fallback); the controller's reset test in
+       Icarus checks RST and TRK high and LAT and EQ low in reset (rtl bench: failures in
+       logic_bench, unknown outputs in logic_reset).
    * - DR-11
      - serious
      - The 15 preamp inputs pulled the current-fed ladder by -15 to +7 mV at LAT, so the trim set

@@ -11,3 +11,16 @@ rtl: $(RTL_COSIM)
 $(RTL_COSIM): rtl/himara_ctrl_cosim.sv $(RTL_SRC)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s himara_ctrl_cosim -o $@ rtl/himara_ctrl_cosim.sv $(RTL_SRC)
+
+# the controller's self-checking bench and reset test, and its flow through the kit's OpenROAD scripts
+.PHONY: rtl-bench flow lat-to-q
+rtl-bench:
+	$(PYTHON) benches/rtl.py
+
+flow:
+	bash flow/run.sh
+
+# LAT to Q on transistors at slow and fast, the figures that flow/himara_ctrl.sdc holds
+lat-to-q: netlists
+	@for c in slow fast; do signoff sim benches/lat_to_q.toml lat_to_q --corner $$c --samples 0 \
+	  --out build/lat_to_q/$$c || exit 1; done

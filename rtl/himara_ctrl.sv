@@ -42,34 +42,32 @@ module himara_ctrl (
 
   // At a rising edge ph still holds the clock period that ends there (0 to 3 within a
   // conversion), so each output is loaded with its value for period ph + 1. lat is high only in
-  // period 3, so it also marks the edge at which the capture is taken.
+  // period 3, so it also marks the edge at which a conversion's decision is complete.
   logic [1:0]  ph;
-  logic [15:1] corr;    // corrected thermometer of q, registered at 10.0 ns
-  logic        corr_v;  // corr holds a conversion's capture
-  logic        vld;     // dout holds a conversion's code
+  logic        decided;  // the comparators have decided since reset
+  logic        vld;      // dout holds a conversion's code
 
   always_ff @(posedge clk or negedge rn) begin
     if (!rn) begin
-      ph     <= 2'd3;   // the first edge after release starts period 0
-      trk    <= 1'b1;   // in reset the comparators idle in offset storage and VH tracks
-      rst    <= 1'b1;
-      lat    <= 1'b0;
-      corr   <= '0;
-      corr_v <= 1'b0;
-      dout   <= 4'd0;
-      vld    <= 1'b0;
-      dclk   <= 1'b0;
+      ph      <= 2'd3;  // the first edge after release starts period 0
+      trk     <= 1'b1;  // in reset the comparators idle in offset storage and VH tracks
+      rst     <= 1'b1;
+      lat     <= 1'b0;
+      decided <= 1'b0;
+      dout    <= 4'd0;
+      vld     <= 1'b0;
+      dclk    <= 1'b0;
     end else begin
       ph  <= ph + 2'd1;
       trk <= (ph == 2'd3) || (ph == 2'd0);    // high in periods 0, 1
       rst <= (ph == 2'd3);                    // high in period 0
       lat <= (ph == 2'd2);                    // high in period 3
-      if (lat) begin                          // 10.0 ns: the capture
-        corr   <= majority3(q);
-        corr_v <= 1'b1;
-      end
-      if (ph == 2'd0 && corr_v) begin         // 12.5 ns
-        dout <= ones(corr);
+      if (lat) decided <= 1'b1;
+      // Q goes through the vote and the ones count straight into DOUT at 12.5 ns. The SR latches
+      // hold it from LAT to Q after LAT's rise until the next LAT, and the vote and count need
+      // about 2.3 ns at the kit's slow Liberty corner, more than a capture at 10.0 ns leaves them.
+      if (ph == 2'd0 && decided) begin
+        dout <= ones(majority3(q));
         vld  <= 1'b1;
       end
       dclk <= vld && ((ph == 2'd1) || (ph == 2'd2));  // high in periods 2, 3

@@ -1,0 +1,33 @@
+export DESIGN_NAME = himara_ctrl
+export PLATFORM    = ihp-sg13g2
+
+HIMARA := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export VERILOG_FILES = $(HIMARA)/rtl/himara_ctrl.sv
+export SDC_FILE      = $(HIMARA)/flow/himara_ctrl.sdc
+export HIMARA_SDC    = $(SDC_FILE)
+export SYNTH_HDL_FRONTEND = slang
+
+# a die of about 110 x 110 um: the core rings need CORE_MARGIN on every side
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.60
+
+# both Liberty corners in every repair
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# the kit's fanout limit of 8 holds on the clock tree too
+export CTS_CLUSTER_SIZE  = 8
+export CTS_BUF_DISTANCE  = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(HIMARA)/flow/post_cts.tcl
+
+# Tracks on the cells' grid, and fillers without decaps placed before detailed routing: the
+# platform's tracks miss the grid, and fillers placed after routing are never checked.
+export MAKE_TRACKS   = $(HIMARA)/flow/tracks.tcl
+export FASTROUTE_TCL = $(HIMARA)/flow/fastroute.tcl
+export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(HIMARA)/flow/fill.tcl
+
+export SKIP_REPORT_METRICS = 1

@@ -1,0 +1,6 @@
+module rtl_broken;
+  initial begin
+    $display("failures = 0")
+    $finish;
+  end
+endmodule

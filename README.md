@@ -23,11 +23,12 @@ trim DAC and a SystemVerilog controller complete it.
 
 One conversion is four periods of the 400 MHz clock: TRK 0 to 5.0 ns (the fall samples), RST 0 to
 2.5 ns (offset storage), release 2.5 to 5.0 ns (inside each slice: reset switches open, then SHORT,
-then CONNECT), LAT 7.5 to 10 ns, capture at 10.0 ns (the SR latches hold Q through LAT's fall), EQ
-from LAT's fall at 10.0 ns to 11.25 ns, held by each slice until its SHORT switch has closed, DOUT
-at 12.5 ns and DCLK rising at 15.0 ns. Latency from the sampling instant to DOUT is 7.5 ns. While
-RSTN is low the controller holds RST and TRK high and LAT and EQ low, so the comparators idle in
-offset storage with VH tracking, and every node has a DC path.
+then CONNECT), LAT 7.5 to 10 ns, EQ from LAT's fall at 10.0 ns to 11.25 ns, held by each slice
+until its SHORT switch has closed, DOUT at 12.5 ns and DCLK rising at 15.0 ns. DOUT registers Q
+through the majority vote and the ones count, and the SR latches hold Q from their decision until
+the next LAT. Latency from the sampling instant to DOUT is 7.5 ns. While RSTN is low the
+controller holds RST and TRK high and LAT and EQ low, so the comparators idle in offset storage
+with VH tracking, and every node has a DC path.
 
 ## Results
 
@@ -57,9 +58,20 @@ doc/design_notes.md says what was tried.
 | th_pedestal, own (<= 6 mV) | th.pedestal_mv | tt, slow, fast | 5.13, 4.85, 4.78 mV | met |
 | th_settle, own (<= 0.5 mV) | th.settle_mv | tt, slow, fast | 0.20, 0.36, 0.18 mV | met |
 | sndr, sndr_stretch, model_agreement | levels (model) | all | the model is not built | open |
-| logic_bench, logic_reset, flow_* | rtl, flow | - | not built | open |
+| logic_bench (0 checks) | rtl.failures | - (logic) | 0 | met (logic runs) |
+| logic_reset (0 bits) | rtl.unknown_outputs | - (logic) | 0 | met (logic runs) |
+| flow_setup_slow, flow_hold_slow (>= 0 ns) | flow.setup_slack_slow_ns, hold_slack_slow_ns | kit's slow Liberty | 0.278, 0.340 ns | met (logic runs) |
+| flow_setup_fast, flow_hold_fast (>= 0 ns) | flow.setup_slack_fast_ns, hold_slack_fast_ns | kit's fast Liberty | 0.811, 0.115 ns | met (logic runs) |
+| flow_derate (>= 5 %), flow_violations (0) | flow.derate_pct, flow.violations | - | 5 %, 0 | met (logic runs) |
 
-Figures without a row, from the same run: the trim routine chose code 17 at tt, 8 at slow and 26 at
+The rows marked logic runs come from `signoff sim signoff/himara.toml rtl --corner tt --samples 0`
+and the same for flow, on the design of this README's commit, not from the CI run. The flow bench
+also printed the controller's power, flow.power_mw = 0.770 mW, from report_power at the typical
+Liberty corner (1.2 V, 25 C) at 400 MHz with the staircase's activity on the controller's ports
+(the self-checking bench's first 40 conversions) and OpenSTA's propagation inside. Most of it is
+the clock: 0.368 mW in the 15 registers and 0.127 mW in the clock tree.
+
+Figures without a row, from the CI run: the trim routine chose code 17 at tt, 8 at slow and 26 at
 fast without mismatch; staircase.tap_err_mv (the largest deviation of any tap from its DC value at
 LAT's rise) read 0.37, 0.57 and 0.27 mV at tt, slow and fast; the slice bench read gain 3.22, 3.68
 and 2.71, attenuation 0.88, 0.89 and 0.87, reset_diff_mv 0.04, 0.10 and 0.03 mV, and noise_uv 545,
@@ -89,6 +101,9 @@ machine it would take about 110 minutes of CI's 120; it stands in signoff/pendin
 | trim | 3 | 0.07 | 0.2 |
 | headroom | 1 | 0.16 | 0.2 |
 
+The two logic benches were not in that CI run. Timed with `time` on their `signoff sim` runs, rtl
+takes 0.04 CPU-minutes a run and flow 2.3 (one OpenROAD thread), each run once.
+
 ### Crossings
 
 `make crossings` ran trim, th, headroom and slice once at three extra corners, outside CI, on the
@@ -107,7 +122,8 @@ crossings stay listed in signoff/pending until the preamp is mended for them.
 ## Building and testing
 
 The project needs the machine's EDA tools: ngspice 45 with XSPICE and d_cosim, xschem, Icarus
-Verilog 13, Python 3 with NumPy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the
+Verilog 13, Python 3 with NumPy and pytest, the IHP SG13G2 kit under PDK_ROOT, OpenROAD, Yosys and
+the OpenROAD flow scripts under FLOW_HOME (platform ihp-sg13g2), and `signoff`, the
 sign-off command. `signoff` judges every figure against the specification's locked limits; the
 last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means
 that everything that failed stands in signoff/pending, with its reason).
@@ -117,6 +133,9 @@ that everything that failed stands in signoff/pending, with its reason).
                      # each configuration in signoff/
     make staircase   # the whole converter at the typical corner: trim, then 40 conversions
     make crossings   # each block's shortest bench at the crossings of the ranges (outside CI)
+    make rtl-bench   # the controller's self-checking bench and reset test in Icarus
+    make flow        # the controller through the kit's OpenROAD flow, timed at slow and fast
+    make lat-to-q    # LAT to Q on transistors at slow and fast, the figures of the flow's SDC
 
 `bash .ci/run` checks for the tools, installs the Python packages it imports, runs `make` and
 `make check`, and prints signoff/pending and its own wall time.
@@ -128,6 +147,8 @@ that everything that failed stands in signoff/pending, with its reason).
 | xschem/ | the leaf cells: himara_th, himara_ladder, himara_trimdac, himara_vlb, himara_preamp, himara_front, himara_latch, himara_slice, himara_phases |
 | spice/himara_core.spice | the hand-written top level of the analog core |
 | rtl/ | himara_ctrl.sv, the controller, and its co-simulation wrapper |
+| tb/ | the controller's self-checking bench around a model of the converter, and its reset test |
+| flow/ | the controller's flow: ORFS design configuration, SDC, hooks, run.sh and the timing script |
 | benches/ | ngspice decks (trim, th, slice, headroom), command benches (staircase, fullscale, levels) and crossings.toml, the extra corners of `make crossings` |
 | himara/ | measurement code: code counting, edge sampling, bisection, DNL/INL, the tester's trim routine, the lighter chain, the levels deck, an ngspice session driven through a pipe |
 | tests/ | unit tests of that code; tests/cases/ holds the inputs they read |
