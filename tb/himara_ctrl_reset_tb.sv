@@ -102,7 +102,7 @@ module himara_ctrl_reset_tb;
     rstn = 1'b1;
     #(6 * Conversion);
 
-    // asserted on a falling edge while EQ is high, released on a falling edge
+    // asserted on the falling edge that ends EQ, released on a falling edge
     @(posedge eq);
     @(negedge clk);
     rstn = 1'b0;
