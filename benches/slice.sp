@@ -45,6 +45,7 @@ XVLB vbp vlb vdda vssd himara_vlb
 XLAD top t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vssa himara_ladder
 
 X15 vh t15 vbp vlb rst eq lat q15 qb15 vdda vssa vddd vssd himara_slice
+CQ15 q15 vssd 10f
 
 * A copy of the StrongARM's input pair and tail, biased as at the start of evaluation (gates at
 * VLB, drains still at VDDD), for the noise estimate only; H sources read its drain currents.

@@ -17,6 +17,7 @@ EDGE_VIN = 0.2e-9
 EDGE_CLK = 0.1e-9
 EDGE_BRIDGE = 20e-12
 TRIM_SOURCES = ("vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0")
+Q_WIRE = "10f"          # a slice's Q wire to the controller
 
 
 class Setting:

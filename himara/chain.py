@@ -129,6 +129,7 @@ def chain_deck(s, vin, trim_code, title, at_trim_conditions, tconv=bench.T_CONV)
         "VH": "vh", "TAP": "t15", "VBP": "vbp", "VLB": "vlb", "RST": "rst", "EQ": "eq",
         "LAT": "lat", "Q": "q15", "QB": "qb15",
         "VDDA": "vdda", "VSSA": "0", "VDDD": "vddd", "VSSD": "0"}, cells))
+    lines.append(f"cq15 q15 0 {bench.Q_WIRE}")
     return lines, vdd, vddd
 
 

@@ -24,4 +24,20 @@ xs12  VH T12 VBP VLB RST EQ LAT Q12 QB12 VDDA VSSA VDDD VSSD himara_slice
 xs13  VH T13 VBP VLB RST EQ LAT Q13 QB13 VDDA VSSA VDDD VSSD himara_slice
 xs14  VH T14 VBP VLB RST EQ LAT Q14 QB14 VDDA VSSA VDDD VSSD himara_slice
 xs15  VH T15 VBP VLB RST EQ LAT Q15 QB15 VDDA VSSA VDDD VSSD himara_slice
+* Q's wire to the controller
+cq1   Q1  VSSD 10f
+cq2   Q2  VSSD 10f
+cq3   Q3  VSSD 10f
+cq4   Q4  VSSD 10f
+cq5   Q5  VSSD 10f
+cq6   Q6  VSSD 10f
+cq7   Q7  VSSD 10f
+cq8   Q8  VSSD 10f
+cq9   Q9  VSSD 10f
+cq10  Q10 VSSD 10f
+cq11  Q11 VSSD 10f
+cq12  Q12 VSSD 10f
+cq13  Q13 VSSD 10f
+cq14  Q14 VSSD 10f
+cq15  Q15 VSSD 10f
 .ends himara_core

@@ -133,10 +133,6 @@ C {lab_pin.sym} 1180 -300 0 0 {name=lM22g lab=Q}
 C {lab_pin.sym} 1220 -270 0 1 {name=lM22s lab=VSSD}
 C {lab_pin.sym} 1220 -300 0 1 {name=lM22b lab=VSSD}
 T {QB = NOR(SP, Q): SP rises when OUTN falls (INP > INN) and sets Q} 1140 -520 0 0 0.15 0.15 {}
-C {capa.sym} 1400 -330 0 0 {name=C1 value=10f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1400 -360 0 1 {name=l77 lab=Q}
-C {lab_pin.sym} 1400 -300 0 1 {name=l78 lab=VSSD}
-T {wire-load estimate: Q runs to the controller} 1420 -330 0 0 0.15 0.15 {}
 C {ipin.sym} -600 100 0 0 {name=p1 lab=INP}
 C {ipin.sym} -600 130 0 0 {name=p2 lab=INN}
 C {ipin.sym} -600 160 0 0 {name=p3 lab=LAT}
