@@ -33,7 +33,12 @@ build/xschem/lvs/%.spice: xschem/%.sch $(SYMBOLS) $(wildcard xschem/*.sch)
 	@test -s $@ && ! grep -qi 'not found\|error\|missing' $@ || { rm -f $@; exit 1; }
 
 # the drawn slice; Magic runs in an emptied folder, so that no saved cell is read back
-layout: build/layout/himara_slice.gds build/xschem/lvs/himara_slice.spice
+layout: build/layout/himara_slice.gds build/xschem/lvs/himara_slice.spice build/layout/himara_slice.spice
+
+# its extraction with each device's fingers merged, which the models configuration simulates
+build/layout/himara_slice.spice: build/layout/himara_slice.gds build/xschem/lvs/himara_slice.spice layout/merge_fingers.py
+	signoff extract signoff/slice.toml himara_slice
+	$(PYTHON) layout/merge_fingers.py build/extracted/himara_slice.spice $@
 
 build/layout/himara_slice.gds: layout/himara_slice.tcl
 	rm -rf build/layout && mkdir -p build/layout $(XHOME)
