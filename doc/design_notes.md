@@ -286,5 +286,61 @@ schematic netlists, not a sign-off bench.
     memory does not matter (T15 read 372.31 against 372.11 mV with two), KLU on the command
     benches' decks (the same T15 in 115 against 231 CPU-s), and halvings set by each row's
     resolution. The staircase (15.6 CPU-min a run) and the levels bench (3.8) are the largest
-    parts. Open.
+    parts. The next cuts are note 40.
 
+
+40. **reltol 1e-3 in the searches, second attempt.** One die bisected both ways on the present
+    design: the slice bench at 7 halvings (0.31 mV a step) read vos_mv -0.63 and -0.54 mV and
+    memory_mv -0.28 and -0.03 mV at tt nominal, and 0.49 against 0.48 and -0.04 against 0.01 mV on
+    two mismatch samples, in 44 against 75 CPU-s. The levels deck moved 12 of its 15 levels down by
+    one step (1.25 mV), with dnl_lsb 0.0321 both ways and inl_lsb 0.093 against 0.111, in 70
+    against 190 CPU-s. T15 on the chain at slow read 373.125 mV both ways, in 47 against 79 CPU-s.
+    All three agree within their resolution, so the slice, levels and fullscale benches run at
+    1e-3; the slice bench also went from 9 to 7 halvings.
+
+## The drawn slice
+
+41. **Offset from reset lines beside the Cc plates.** The first drawn slice read a nominal offset
+    of -1.15 mV (-0.95 mV at slow, -1.45 mV at fast) on its latch-side gain deck. RST and RSTB ran
+    off the axis along the edges of opposite Cc bottom plates (0.71 fF into PO_P, 0.82 fF into
+    PO_N), and switching against each other at the latch-side release they stored a differential
+    error; EQL also passed over the PO_P drain vias. Fix: RST on Metal4 and RSTB on Metal5, both on
+    the axis, and EQL moved to Metal4; the offset fell to -0.05, -0.10 and 0.00 mV.
+
+42. **rppd not seen by LVS.** Magic wrote the resistors without the EXTBlock layer. Fix: a
+    MASKHINTS_EXTBLOCK property on the rppd cell, whose values Magic reads in microns.
+
+43. **MIM rules.** A Via4 under the MIM (MIM.i), a TopVia1 too close to the MIM contact, and a
+    TopMetal1 lead 1.60 um across where it joined the plate. Fix: the Via4s on a bottom-plate tab
+    at least 0.81 um from the MIM, the landing moved out, and the lead started 0.9 um inside the
+    plate.
+
+44. **First LVS mismatches.** The switches' VSSA tie stack sat on the INX strap, and the tail's
+    drains were not joined to the pair's source strap. Fix: the stack moved and the link drawn.
+
+45. **A device half a micron off.** A placement used Tcl's integer division (`$w/2` with w = 1).
+    Fix: division by 2.0.
+
+46. **The generators' guard rings on NMOS break pSD.j** in both Magic and KLayout. Fix: the
+    script draws the taps itself.
+
+47. **VSSA and VSSD are one substrate.** Without a marker, extraction shorted the two grounds
+    through the substrate and LVS failed. Fix: the front logic and the latch lie under the kit's
+    DIGITALID layer (16/0, Magic's digisub), which gives them their own substrate net, VSSD. The
+    two grounds are separate only in the netlist; on silicon they share the substrate.
+
+48. **Magic tool behaviour.** Magic's `load` read back a stale .mag from its working folder, and
+    it crashed when HOME was unset. Fix: the Makefile empties build/layout before the script runs
+    and sets HOME.
+
+49. **Every finger a device.** Magic extracts each gate stripe as a device, so the slice's 60
+    transistors came out as 107 and the levels deck at tt ran in 147 against 108 CPU-s on the
+    schematic. The heads of the headroom bench's device probes (xf.xp.xm1) were gone too. Fix: the
+    project's extraction is signoff's own with each device's parallel fingers merged
+    (layout/merge_fingers.py: 103 fingers into 61 devices), 113 CPU-s; the headroom bench finds the
+    tail and pair by their connections, and reads 18.34 mV at slow on both netlists.
+
+50. **The lighter chain lost its stand-ins.** The chain's 14 stand-ins are himara_front, which the
+    schematic slice's netlist used to carry along; the extracted slice does not, and the levels
+    bench stopped with "himara_front is not in the netlist". Fix: every bench that trims on the
+    chain lists himara_front.
