@@ -335,7 +335,7 @@ schematic netlists, not a sign-off bench.
 
 49. **Every finger a device.** Magic extracts each gate stripe as a device, so the slice's 60
     transistors came out as 107 and the levels deck at tt ran in 147 against 108 CPU-s on the
-    schematic. The heads of the headroom bench's device probes (xf.xp.xm1) were gone too. Fix: the
+    schematic, and the headroom bench's device probes (xf.xp.xm1) named no device. Fix: the
     project's extraction is signoff's own with each device's parallel fingers merged
     (layout/merge_fingers.py: 103 fingers into 61 devices), 113 CPU-s; the headroom bench finds the
     tail and pair by their connections, and reads 18.34 mV at slow on both netlists.
