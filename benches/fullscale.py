@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from himara import bench, chain, levels      # noqa: E402
+from himara import bench, chain, levels, trim      # noqa: E402
 
 HALF_WINDOW = 0.020
 HALVINGS = 5
@@ -18,9 +18,9 @@ HALVINGS = 5
 
 def main():
     s = bench.Setting()
-    trim = chain.trim(s)
-    t15 = chain.top_transition(s, trim.code, HALF_WINDOW, HALVINGS)
-    print(f"trim_code = {trim.code}")
+    trimmed = trim.on_chain(s)
+    t15 = chain.top_transition(s, trimmed.code, HALF_WINDOW, HALVINGS)
+    print(f"trim_code = {trimmed.code}")
     print(f"t15_mv = {t15 * 1e3:.3f}")
     print(f"fs_error_lsb = {levels.fs_error_lsb(t15):.4f}")
 

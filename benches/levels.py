@@ -3,6 +3,10 @@
 The levels deck bisects all 15 transitions in one transient, one conversion a step: at tt two
 conversions a step gave the same levels within one bisection step. Each window is its tap's DC
 value +- 20 mV, 5 halvings: each Tk within 0.63 mV.
+
+The model then takes its parameters from block simulations of this die at this corner and trim
+code (himara.blocks), predicts the levels from them alone, and runs the SNDR record on this die's
+levels.
 """
 
 import sys
@@ -10,7 +14,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from himara import bench, chain, levels, measure      # noqa: E402
+import model                                                    # noqa: E402
+from himara import bench, blocks, levels, measure, trim         # noqa: E402
 
 HALF_WINDOW = 0.020
 HALVINGS = 5
@@ -18,17 +23,25 @@ HALVINGS = 5
 
 def main():
     s = bench.Setting()
-    trim = chain.trim(s)
-    tk, taps = levels.transition_levels(s, trim.code, HALF_WINDOW, HALVINGS)
+    trimmed = trim.on_chain(s)
+    tk, taps = levels.transition_levels(s, trimmed.code, HALF_WINDOW, HALVINGS)
     _, _, dnl, inl, lsb = measure.dnl_inl(tk)
 
-    print(f"trim_code = {trim.code}")
+    print(f"trim_code = {trimmed.code}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(levels.mv_line("levels_mv", tk))
     print(levels.mv_line("taps_mv", taps))
     print(levels.mv_line("trip_mv", [a - b for a, b in zip(tk, taps)]))
     print(f"dnl_lsb = {dnl:.4f}")
     print(f"inl_lsb = {inl:.4f}")
+
+    parameters, figures = blocks.parameters(s, trimmed.code)
+    predicted = model.transition_levels(parameters)
+    for line in blocks.summary_lines(figures):
+        print(line)
+    print(levels.mv_line("model_levels_mv", predicted))
+    print(f"model_tl_rms_lsb = {model.agreement_lsb(predicted, tk):.4f}")
+    print(f"model_sndr_db = {model.sndr_of_die(tk, parameters):.3f}")
 
 
 if __name__ == "__main__":

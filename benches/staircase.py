@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from himara import bench, measure                      # noqa: E402
-from himara import chain                                # noqa: E402
+from himara import trim                                 # noqa: E402
 
 JUMP_CODES = [15, 0, 15, 7, 0, 14, 1, 8]               # low, middle and high, both directions
 LSB = measure.LSB_V
@@ -33,8 +33,8 @@ def conversion_starts(s, n):
 
 def main():
     s = bench.Setting()
-    trim = chain.trim(s)
-    print(f"trim_code = {trim.code}")
+    trimmed = trim.on_chain(s)
+    print(f"trim_code = {trimmed.code}")
 
     stair = measure.staircase_levels(32, LSB / 2)
     jumps = [(c + 0.5) * LSB for c in JUMP_CODES]
@@ -44,7 +44,7 @@ def main():
     t_stop = starts[-1] + 1.9 * tconv
     per = 1.0 / s.fclk
 
-    lines, vdd, vddd = bench.deck_head(s, f"staircase at {s.corner}", trim.code)
+    lines, vdd, vddd = bench.deck_head(s, f"staircase at {s.corner}", trimmed.code)
     lines += bench.clock_lines(vddd, s.fclk, t_first)
     lines += [f"VRSTN rstn_s 0 pwl({bench.pwl([(0, 0), (t_rstn, 0), (t_rstn + 0.1e-9, vddd)])})",
               "RRSTN rstn_s rstn 50", "CRSTN rstn 0 10f",

@@ -134,8 +134,8 @@ Second reading of the plan
      - serious
      - A trim search that keeps the highest code still reading 15 leaves T15 0.5 to 1.5 steps low.
      - The routine returns the lowest trim code at which the DC level reads below 15
-       (measure.trim_search).
-     - tests/test_measure.py: the level just above and just below a transition, every target
+       (himara/trim.py, on the lighter chain or on the model).
+     - tests/test_trim.py: the level just above and just below a transition, every target
        code, both ends; fullscale at four points a corner.
 
 Review of the first cut on transistors
@@ -230,7 +230,7 @@ bench and corner of the schematic run that produced it.
      - minor
      - The trim routine returned a code when code 0 already read below 15.
      - Out of range at either end raises TrimRangeError.
-     - tests/test_measure.py, both ends.
+     - tests/test_trim.py, both ends, on the chain and on the model.
    * - DR-20
      - serious
      - The revision's own targets added up to about 265 CPU-min before the planted faults.

@@ -12,23 +12,22 @@ from himara import bench, measure
 
 STEP = 1.0 / 101.5           # one trim step, as a share of the middle full scale (86u + 15.5u)
 TOP_TRANSITION = 0.375       # ideal transition 15, volts
-# the trim search at reltol 1e-3 chose the code it chose at 1e-4 (tt, nominal: 16 both ways) in
-# 35 CPU seconds against 57
-TRIM_RELTOL = 1e-3
 
 # values each kit device draws in a mismatch run, counted on this kit's ngspice models: a MOS
 # draws its four values in each of the six branches of its model's .if, taken or not
 DRAWS = {"sg13_lv_nmos": 24, "sg13_lv_pmos": 24, "rppd": 3, "cap_cmim": 2, "cparasitic": 0}
 
 
-def phase_lines(vddd, tconv):
+def phase_lines(vddd, tconv, lead=0.0):
     """The controller's four lines as its bridges drive them: TRK 0-50 %, RST 0-25 %, LAT 75-100 %
     of each conversion, EQ from LAT's fall for 12.5 %. At t = 0 they stand in the reset state (TRK
-    and RST high, LAT and EQ low), so the operating point has a DC path to every node."""
+    and RST high, LAT and EQ low), so the operating point has a DC path to every node. A lead
+    starts every conversion that much earlier, cutting the first one's storage short; the
+    operating point has already settled it."""
     e = bench.EDGE_BRIDGE
 
     def pulse(name, idle, active, start, width):
-        return (f"V{name} {name} 0 pulse({idle} {active} {start * tconv:.6e} {e} {e} "
+        return (f"V{name} {name} 0 pulse({idle} {active} {start * tconv - lead:.6e} {e} {e} "
                 f"{width * tconv - e:.6e} {tconv:.6e})")
     return [pulse("trk_i", vddd, 0, 0.5, 0.5), pulse("rst_i", vddd, 0, 0.25, 0.75),
             pulse("lat_i", 0, vddd, 0.75, 0.25), pulse("eq_i", 0, vddd, 1.0, 0.125),
@@ -76,22 +75,23 @@ def draws(name, cells):
     return total
 
 
-def pad_lines(count, group=200):
+def pad_lines(count, group=200, name="draws"):
     """A subcircuit and its instance that draw `count` values and connect nothing. ngspice skips a
     parameter that nothing uses, so each parameter sums `group` draws and their sum sets a
-    resistor from ground to ground. One parameter a draw would cost seconds of parsing."""
+    resistor from ground to ground. One parameter a draw would cost seconds of parsing. A deck
+    with several pads gives each its own name."""
     if count < 0:
         raise ValueError(f"cannot draw {count} values")
     if count == 0:
         return []
-    lines = [".subckt himara_draws n"]
+    lines = [f".subckt himara_{name} n"]
     names = []
     for first in range(0, count, group):
         names.append(f"d{len(names) + 1}")
         lines.append(f".param {names[-1]} = '"
                      + " + ".join(["agauss(0, 1, 1)"] * min(group, count - first)) + "'")
     return lines + ["rpad n n {1e12 + 0 * (" + " + ".join(names) + ")}", ".ends",
-                    "xdraws 0 himara_draws"]
+                    f"x{name} 0 himara_{name}"]
 
 
 def instance(name, cell, nodes, cells):
@@ -154,20 +154,6 @@ class Chain(bench.Conversions):
         if trim_code is not None:
             levels.update(zip(bench.TRIM_SOURCES, bench.trim_levels(trim_code, self.vdd)))
         return self.convert(levels, repeats)[0]
-
-
-def trim(s, reltol=TRIM_RELTOL, repeats=1, warmup=1):
-    """The tester's routine on this die at 27 C and 1.2 V: the lowest trim code at which the DC
-    level, half a trim step below the top transition, reads below 15. On the chain only slice 15
-    decides; slice 14's tap lies 25 mV below the level, so the code is below 15 exactly when
-    slice 15 reads 0. TRIM steps at a conversion's start: at tt, T15 at 7.4 ns of the first
-    conversion after a step was within 0.03 mV of its value two conversions later."""
-    level = TOP_TRANSITION * (1 - STEP / 2)
-    with Chain(s, level, 15, "trim", True, reltol=reltol, repeats=repeats,
-               warmup=warmup) as chain:
-        result = measure.trim_search(lambda code: not chain.above(trim_code=code))
-        chain.check_temp(27)
-    return result
 
 
 def top_transition(s, trim_code, half_window, halvings, tag="t15", reltol=None, repeats=1):

@@ -3,7 +3,7 @@ that a check that can't run fails instead of reading as zero faults."""
 
 import math
 import numbers
-from typing import Callable, NamedTuple, Sequence
+from typing import Callable, Sequence
 
 import numpy as np
 
@@ -316,50 +316,3 @@ def dnl_inl(levels: Sequence[float]):
     inl = (t - (t[0] + np.arange(NTRANS) * lsb)) / lsb
     return (dnl.tolist(), inl.tolist(), float(np.max(np.abs(dnl))),
             float(np.max(np.abs(inl))), float(lsb))
-
-
-# trim
-class TrimResult(NamedTuple):
-    code: int          # lowest trim code at which the level reads below 15
-    evaluations: int   # calls of reads_below_15
-
-
-class TrimRangeError(ValueError):
-    """The die is outside the trim range: the level reads below 15 already at the lowest code, or
-    not yet at the highest."""
-
-
-def trim_search(reads_below_15: Callable[[int], bool], lo=0, hi=31):
-    """The tester's trim routine: the lowest trim code at which the DC test level reads below 15.
-
-    reads_below_15(code) is True when the converter, at that trim code, reads the level (half a
-    trim step below the top transition) as a code below 15. Raising the code raises full scale, so
-    it is False at low codes and True at high codes. Bisection over lo..hi takes 5 evaluations for
-    32 codes and one more when it ends at hi, which it never evaluates on its way. An answer of lo
-    means lo itself read below 15, so the die is above the trim range; hi not reading below 15
-    means it is below. Both raise TrimRangeError.
-    """
-    if any(isinstance(x, bool) or not isinstance(x, numbers.Integral) for x in (lo, hi)):
-        raise ValueError("lo and hi must be integer codes")
-    lo, hi = int(lo), int(hi)
-    if lo >= hi:
-        raise ValueError(f"need lo < hi, got {lo}, {hi}")
-    evaluations = 0
-
-    def below(code):
-        nonlocal evaluations
-        evaluations += 1
-        return _decision(reads_below_15(code), f"trim code {code}")
-
-    a, b = lo, hi
-    while a < b:
-        mid = (a + b) // 2
-        if below(mid):
-            b = mid
-        else:
-            a = mid + 1
-    if a == lo:
-        raise TrimRangeError(f"the level reads below 15 already at trim code {lo}")
-    if a == hi and not below(hi):
-        raise TrimRangeError(f"the level does not read below 15 even at trim code {hi}")
-    return TrimResult(a, evaluations)

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from himara import bench, chain, measure  # noqa: E402
+from himara import bench, chain  # noqa: E402
 
 
 def test_trim_levels_bit_order():
@@ -148,27 +148,6 @@ class FakeChain:
 
     def check_temp(self, want):
         self.temp = want
-
-
-def test_trim_known_answers_both_signs(monkeypatch, tmp_path):
-    calls = []
-    fake = FakeChain(4.1 * chain.STEP, calls)           # 4.1 steps high: code 11
-    monkeypatch.setattr(chain, "Chain", fake)
-    r = chain.trim(_setting(tmp_path))
-    assert r.code == 11 and fake.at_trim and fake.temp == 27
-    assert [c[1] for c in calls] == [15, 7, 11, 9, 10]
-    level = 0.375 * (1 - chain.STEP / 2)
-    assert all(c[0] == pytest.approx(level) for c in calls)
-    # the same die 4.1 steps low: code 20; a swapped sign would give 11
-    monkeypatch.setattr(chain, "Chain", FakeChain(-4.1 * chain.STEP, []))
-    assert chain.trim(_setting(tmp_path)).code == 20
-
-
-@pytest.mark.parametrize("offset", [0.2, -0.2])
-def test_trim_out_of_range_raises(monkeypatch, tmp_path, offset):
-    monkeypatch.setattr(chain, "Chain", FakeChain(offset, []))
-    with pytest.raises(measure.TrimRangeError):
-        chain.trim(_setting(tmp_path))
 
 
 def test_top_transition_known_answer(monkeypatch, tmp_path):

@@ -129,7 +129,8 @@ that everything that failed stands in signoff/pending, with its reason).
 | spice/himara_core.spice | the hand-written top level of the analog core |
 | rtl/ | himara_ctrl.sv, the controller, and its co-simulation wrapper |
 | benches/ | ngspice decks (trim, th, slice, headroom), command benches (staircase, fullscale, levels) and crossings.toml, the extra corners of `make crossings` |
-| himara/ | measurement code: code counting, edge sampling, bisection, DNL/INL, the tester's trim routine, the lighter chain, the levels deck, an ngspice session driven through a pipe |
-| tests/ | unit tests of that code; tests/cases/ holds the inputs they read |
+| himara/ | measurement code: code counting, edge sampling, bisection, DNL/INL, the tester's trim routine, the lighter chain, the levels deck, the block simulations that give the model its parameters, an ngspice session driven through a pipe |
+| model/ | the Python model of errors and noise: transition levels from the ladder, the comparators' offsets and the T/H's transfer, and the SNDR of a 49 MHz sine with tracking, kT/C, comparator noise, memory and metastability |
+| tests/ | unit tests of that code and of the model; tests/cases/ holds the inputs they read and the planted faults |
 | signoff/ | himara.toml (cells, benches), the locked himara.limits.toml, and pending |
 | doc/ | design_review.rst (the review findings and their cover), design_notes.md (each design failure, its cause and fix) |
