@@ -3,10 +3,6 @@
 The levels deck bisects all 15 transitions in one transient, one conversion a step: at tt two
 conversions a step gave the same levels within one bisection step. Each window is its tap's DC
 value +- 20 mV, 5 halvings: each Tk within 0.63 mV.
-
-The model then takes its parameters from block simulations of this die at this corner and trim
-code (himara.blocks), predicts the levels from them alone, and runs the SNDR record on this die's
-levels.
 """
 
 import sys
@@ -14,8 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import model                                                    # noqa: E402
-from himara import bench, blocks, levels, measure, trim         # noqa: E402
+import model                                                # noqa: E402
+from himara import bench, blocks, levels, measure, trim     # noqa: E402
 
 HALF_WINDOW = 0.020
 HALVINGS = 5

@@ -1,10 +1,6 @@
-"""Block simulations that give the model its parameters, made by the levels run itself on its own
-die: its corner, its trim code and its mismatch sample.
-
-Both decks keep the levels deck's mismatch draws: pads stand where its other slices, T/H and
-drivers would draw. The slices deck holds slices 1, 8 and 15, each on its own T/H, and runs three
-conversions. The still deck holds slice 15 on T/H 1 for operating points, .ac and .noise.
-"""
+"""ngspice draws each device's mismatch in netlist order, so the model's decks keep the levels
+deck's order and put pads where its other slices, T/H and drivers would draw: each block
+simulation then holds the die of the levels run it belongs to."""
 
 import dataclasses
 import math

@@ -1,7 +1,3 @@
-"""The tester's trim routine. It bisects TRIM[4:0] against one DC level half a trim step below the
-top transition and keeps the lowest code at which the level reads below 15, on the transistors of
-the lighter chain or on the model."""
-
 import numbers
 from typing import Callable, NamedTuple
 

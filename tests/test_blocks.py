@@ -151,13 +151,14 @@ def test_readout_delay_reads_the_widest():
     time = np.arange(0, 6e-9, 0.1e-12)
     tau, vddd = 80e-12, 1.2
     starts = [1e-9, 4e-9]
-    parting = (_parting(time, 1e-9, 1e-3, tau, vddd) * (time < 3e-9)
-               + _parting(time, 4e-9, -4e-3, tau, vddd))
-    delay = blocks.readout_delay(time, parting, starts, 0.06, 1e-9)
-    assert delay == pytest.approx(tau * math.log(0.06 / 4e-3), abs=6e-12)
-    flat = np.zeros_like(time)
+    want = tau * math.log(0.06 / 4e-3)
+    for first, second in ((1e-3, -4e-3), (-4e-3, 1e-3)):
+        parting = (_parting(time, 1e-9, first, tau, vddd) * (time < 3e-9)
+                   + _parting(time, 4e-9, second, tau, vddd))
+        assert blocks.readout_delay(time, parting, starts, 0.06, 1e-9) == pytest.approx(
+            want, abs=6e-12)
     with pytest.raises(ValueError):
-        blocks.readout_delay(time, flat, starts, 0.06, 1e-9)
+        blocks.readout_delay(time, np.zeros_like(time), starts, 0.06, 1e-9)
 
 
 def test_worst_metastable_both_orders():
@@ -281,3 +282,12 @@ def test_still_figures_bad_input(change):
         blocks.still_figures(_still(**change), taps, 0.8, 50e-12, 27)
     with pytest.raises(ValueError):
         blocks.still_figures(_still(), taps, 0.0, 50e-12, 27)
+
+
+def test_summary_lines_print_no_figure():
+    taps = list(0.025 * np.arange(1, 16))
+    values = {**blocks.slice_figures(_synthetic_run()),
+              **blocks.still_figures(_still(), taps, 0.8, 50e-12, 27)}
+    lines = blocks.summary_lines(values)
+    assert lines and all("=" not in line for line in lines)
+    assert any("an estimate from .noise" in line for line in lines)
