@@ -56,8 +56,8 @@ doc/design_notes.md says what was tried.
 | th_hd2, own (<= -40 dBc) | th.hd2_dbc | tt, slow, fast | -53.5, -43.9, -68.3 dBc | met |
 | th_pedestal, own (<= 6 mV) | th.pedestal_mv | tt, slow, fast | 5.13, 4.85, 4.78 mV | met |
 | th_settle, own (<= 0.5 mV) | th.settle_mv | tt, slow, fast | 0.20, 0.36, 0.18 mV | met |
-| model_agreement (<= 0.2 LSB) | levels.model_tl_rms_lsb | tt, slow, fast | 0.063, 0.045, 0.091 LSB (`signoff sim signoff/himara.toml levels --samples 0` at each corner on the model branch, not the CI run) | met |
-| sndr (>= 23.5 dB, 6 samples), sndr_stretch (>= 24.5 dB) | levels.model_sndr_db | tt, slow, fast | 25.53, 25.15, 25.33 dB without mismatch, 25.15 and 24.73 dB on fast samples 1 and 2 (the same kind of runs); the other samples not run | met where run |
+| model_agreement (<= 0.2 LSB) | levels.model_tl_rms_lsb | tt, slow, fast | 0.063, 0.045, 0.091 LSB (one `signoff sim signoff/himara.toml levels` run a corner without mismatch, outside CI) | met |
+| sndr (>= 23.5 dB, 6 samples), sndr_stretch (>= 24.5 dB) | levels.model_sndr_db | tt, slow, fast | 25.53, 25.15, 25.33 dB without mismatch, 25.15 and 24.73 dB on fast samples 1 and 2 (one `signoff sim ... --samples 2` run); the other samples not run | met where run |
 | logic_bench, logic_reset, flow_* | rtl, flow | - | not built | open |
 
 Figures without a row, from the same run: the trim routine chose code 17 at tt, 8 at slow and 26 at
