@@ -57,12 +57,9 @@ doc/design_notes.md says what was tried.
 | th_hd2, own (<= -40 dBc) | th.hd2_dbc | tt, slow, fast | -53.5, -43.9, -68.3 dBc | met |
 | th_pedestal, own (<= 6 mV) | th.pedestal_mv | tt, slow, fast | 5.13, 4.85, 4.78 mV | met |
 | th_settle, own (<= 0.5 mV) | th.settle_mv | tt, slow, fast | 0.20, 0.36, 0.18 mV | met |
-| sndr, sndr_stretch, model_agreement | levels (model) | all | the model is not built | open |
-| logic_bench (0 checks) | rtl.failures | - (logic) | 0 | met (logic runs) |
-| logic_reset (0 bits) | rtl.unknown_outputs | - (logic) | 0 | met (logic runs) |
-| flow_setup_slow, flow_hold_slow (>= 0 ns) | flow.setup_slack_slow_ns, hold_slack_slow_ns | kit's slow Liberty | 0.278, 0.340 ns | met (logic runs) |
-| flow_setup_fast, flow_hold_fast (>= 0 ns) | flow.setup_slack_fast_ns, hold_slack_fast_ns | kit's fast Liberty | 0.811, 0.115 ns | met (logic runs) |
-| flow_derate (>= 5 %), flow_violations (0) | flow.derate_pct, flow.violations | - | 5 %, 0 | met (logic runs) |
+| model_agreement (<= 0.2 LSB) | levels.model_tl_rms_lsb | tt, slow, fast | 0.063, 0.045, 0.091 LSB (one `signoff sim signoff/himara.toml levels` run a corner without mismatch, outside CI) | met |
+| sndr (>= 23.5 dB, 6 samples), sndr_stretch (>= 24.5 dB) | levels.model_sndr_db | tt, slow, fast | 25.53, 25.15, 25.33 dB without mismatch, 25.15 and 24.73 dB on fast samples 1 and 2 (one `signoff sim ... --samples 2` run); the other samples not run | met where run |
+| logic_bench, logic_reset, flow_* | rtl, flow | - | not built | open |
 
 The rows marked logic runs come from `signoff sim signoff/himara.toml rtl --corner tt --samples 0`
 and the same for flow, on the design of this README's commit, not from the CI run. The flow bench
@@ -150,7 +147,8 @@ that everything that failed stands in signoff/pending, with its reason).
 | tb/ | the controller's self-checking bench around a model of the converter, and its reset test |
 | flow/ | the controller's flow: ORFS design configuration, SDC, hooks, run.sh and the timing script |
 | benches/ | ngspice decks (trim, th, slice, headroom), command benches (staircase, fullscale, levels) and crossings.toml, the extra corners of `make crossings` |
-| himara/ | measurement code: code counting, edge sampling, bisection, DNL/INL, the tester's trim routine, the lighter chain, the levels deck, an ngspice session driven through a pipe |
-| tests/ | unit tests of that code; tests/cases/ holds the inputs they read |
+| himara/ | measurement code: code counting, edge sampling, bisection, DNL/INL, the tester's trim routine, the lighter chain, the levels deck, the block simulations that give the model its parameters, an ngspice session driven through a pipe |
+| model/ | the Python model of errors and noise: transition levels from the ladder, the comparators' offsets and the T/H's transfer, and the SNDR of a 49 MHz sine with tracking, kT/C, comparator noise, memory and metastability |
+| tests/ | unit tests of that code and of the model; tests/cases/ holds the inputs they read and the planted faults |
 | signoff/ | himara.toml (cells, benches), the locked himara.limits.toml, and pending |
 | doc/ | design_review.rst (the review findings and their cover), design_notes.md (each design failure, its cause and fix) |
