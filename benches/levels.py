@@ -41,7 +41,10 @@ def main():
         print(line)
     print(levels.mv_line("model_levels_mv", predicted))
     print(f"model_tl_rms_lsb = {model.agreement_lsb(predicted, tk):.4f}")
-    print(f"model_sndr_db = {model.sndr_of_die(tk, parameters):.3f}")
+    codes = model.record_of_die(tk, parameters)
+    # the record stays in the run's folder for the datasheet's spectrum
+    (s.dir / "model_codes.txt").write_text(" ".join(str(int(c)) for c in codes) + "\n")
+    print(f"model_sndr_db = {model.sndr_db(codes):.3f}")
 
 
 if __name__ == "__main__":

@@ -93,6 +93,23 @@ def offsets(runs, note):
     save(fig, "offset.png", note)
 
 
+def spectrum(runs, note):
+    import model
+    codes = np.array([int(c) for c in
+                      (folder(runs, "levels", "tt") / "model_codes.txt").read_text().split()])
+    power = np.abs(np.fft.rfft(codes)) ** 2
+    power[0] = 0.0
+    db = 10 * np.log10(power / power.max() + 1e-20)
+    freq = np.arange(power.size) / codes.size * model.SAMPLE_RATE / 1e6
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.plot(freq, db, lw=0.6)
+    ax.set_ylim(-100, 5)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("dBFS")
+    ax.set_title(f"model, tt, {codes.size} points: SNDR {model.sndr_db(codes):.2f} dB", fontsize=8)
+    save(fig, "spectrum.png", note)
+
+
 def main(argv):
     runs = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "himara" / "spec"
     commit = argv[2] if len(argv) > 2 else "unknown commit"
@@ -101,6 +118,7 @@ def main(argv):
     transfer(runs, note)
     dnl_inl(runs, note)
     offsets(runs, note)
+    spectrum(runs, note)
 
 
 if __name__ == "__main__":

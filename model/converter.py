@@ -100,14 +100,18 @@ def sndr_db(codes, cycles=CYCLES):
     return float(10 * np.log10(signal / rest))
 
 
-def sndr_of_die(levels, p, seed=1, sample_rate=SAMPLE_RATE, record=RECORD, cycles=CYCLES):
-    """SNDR of the coherent sine near 49 MHz on a die with transition levels T1..T15, with the
-    T/H's tracking, kT/C, comparator noise, memory and metastability of parameters p."""
+def record_of_die(levels, p, seed=1, sample_rate=SAMPLE_RATE, record=RECORD, cycles=CYCLES):
+    """The codes of the coherent sine near 49 MHz on a die with transition levels T1..T15, with
+    the T/H's tracking, kT/C, comparator noise, memory and metastability of parameters p."""
     centre, amplitude, phases = sine_input(record, cycles)
     frequency = cycles / record * sample_rate
     vh = track_hold.tracked_sine(centre, amplitude, frequency, phases, p.track_levels,
                                  p.track_tau)
     # LAT is the last quarter of a conversion and the controller captures as it falls
     capture_time = 0.25 / sample_rate
-    codes = codes_of(vh, levels, p, np.random.default_rng(seed), capture_time)
-    return sndr_db(codes, cycles)
+    return codes_of(vh, levels, p, np.random.default_rng(seed), capture_time)
+
+
+def sndr_of_die(levels, p, seed=1, sample_rate=SAMPLE_RATE, record=RECORD, cycles=CYCLES):
+    """SNDR of record_of_die's codes."""
+    return sndr_db(record_of_die(levels, p, seed, sample_rate, record, cycles), cycles)
