@@ -105,7 +105,7 @@ def spectrum(runs, note):
     ax.plot(freq, db, lw=0.6)
     ax.set_ylim(-100, 5)
     ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("dBFS")
+    ax.set_ylabel("dB against the sine")
     ax.set_title(f"model, tt, {codes.size} points: SNDR {model.sndr_db(codes):.2f} dB", fontsize=8)
     save(fig, "spectrum.png", note)
 
