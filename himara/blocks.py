@@ -8,7 +8,7 @@ import math
 import numpy as np
 
 import model
-from himara import bench, chain, measure
+from himara import bench, chain, headroom, measure
 from model.parameters import polynomial
 
 SLICES = (1, 8, 15)             # low, middle and top common mode
@@ -66,9 +66,17 @@ def _padded(order, present, draws_each, name):
     return lines
 
 
-def _slice_vectors(k):
+def latch_prefix(cells):
+    """How the StrongARM's inner nets are named inside a slice: xl.outp in the schematic, which
+    nests the latch, and xl_outp in the flat extracted slice."""
+    nested = any(words[0][0] in "xX" and chain.instance_cell(words) == "himara_latch"
+                 for words in cells["himara_slice"][1])
+    return "xl." if nested else "xl_"
+
+
+def _slice_vectors(k, latch):
     return [f"vh{k}", f"xs{k}.lp", f"xs{k}.ln", f"xs{k}.po_p", f"xs{k}.po_n", f"q{k}",
-            f"xs{k}.xl.outp", f"xs{k}.xl.outn", f"xs{k}.xl.x1"]
+            f"xs{k}.{latch}outp", f"xs{k}.{latch}outn", f"xs{k}.{latch}x1"]
 
 
 def run_slices(s, trim_code, tconv=bench.T_CONV, reltol=None, lead=LEAD):
@@ -79,7 +87,8 @@ def run_slices(s, trim_code, tconv=bench.T_CONV, reltol=None, lead=LEAD):
     lines, _, vddd = slices_deck(s, trim_code, "slices for the model", tconv, lead)
     if reltol is not None:
         lines.append(f".option reltol={reltol}")
-    vectors = ["lat"] + [v for k in SLICES for v in _slice_vectors(k)]
+    latch = latch_prefix(chain.subcircuits(s.netlist.read_text()))
+    vectors = ["lat"] + [v for k in SLICES for v in _slice_vectors(k, latch)]
     path = s.dir / "model_slices.sp"
     stop = (2 + LAT_AT) * tconv - lead + REGENERATION
     end = stop + 0.1e-9
@@ -110,7 +119,7 @@ def run_slices(s, trim_code, tconv=bench.T_CONV, reltol=None, lead=LEAD):
     bench.check_temp(path.with_suffix(".log"), s.temp)
     return {"taps": taps, "top": start["v(top)"], "current": start["i(vtop)"],
             "inputs": inputs, "waves": measure.read_wrdata(table, vectors), "vddd": vddd,
-            "tconv": tconv, "lead": lead, "trim_code": trim_code}
+            "tconv": tconv, "lead": lead, "trim_code": trim_code, "latch": latch}
 
 
 def _steps(levels, tconv, lead):
@@ -211,7 +220,7 @@ def slice_figures(run):
         previous = [0] + [1 if bench.logic_level(
             float(np.interp(starts[c] + 0.95 * tconv, time, waves[f"q{k}"])), vddd,
             f"q{k} in conversion {c}") else -1 for c in (0, 1)]
-        parting = waves[f"xs{k}.xl.outp"] - waves[f"xs{k}.xl.outn"]
+        parting = waves[f"xs{k}.{run['latch']}outp"] - waves[f"xs{k}.{run['latch']}outn"]
         delay = readout_delay(time, parting, lat_rises, 0.05 * vddd, REGENERATION)
         reads = [float(np.interp(t + delay, time, parting)) for t in lat_rises]
         offsets = [v - tap for v in vh]
@@ -234,7 +243,7 @@ def slice_figures(run):
     top = SLICES[-1]
     attenuation = float(np.interp(at, time, waves[f"xs{top}.lp"] - waves[f"xs{top}.ln"])
                         / np.interp(at, time, waves[f"xs{top}.po_p"] - waves[f"xs{top}.po_n"]))
-    integration = crossing(time, waves[f"xs{top}.xl.x1"], vddd - 0.4, lat_rises[0],
+    integration = crossing(time, waves[f"xs{top}.{run['latch']}x1"], vddd - 0.4, lat_rises[0],
                            falling=True, before=lat_rises[0] + REGENERATION) - lat_rises[0]
     return {
         "segment_ohm": segment_ohm, "gradient": gradient,
@@ -249,24 +258,25 @@ def slice_figures(run):
 
 
 def latch_pair_lines(cells):
-    """A copy of the StrongARM's input pair and tail as drawn, biased as evaluation starts (gates
-    on VLB, tail on, drains at VDDD), with H sources reading the drain currents. .noise of
-    v(nout1, nout2) against VNIN is the pair's input-referred density."""
-    if "himara_latch" not in cells:
-        raise ValueError("himara_latch is not in the netlist")
-    devices = {}
-    for words in cells["himara_latch"][1]:
-        if len(words) > 5 and words[0][0] in "xX":
-            devices[(words[2].upper(), words[3].upper())] = words
-    wanted = {("LAT", "VSSD"): "xnoise_tail ntail vddd 0 0",
-              ("INP", "TAIL"): "xnoise_p nd1 nin ntail 0",
-              ("INN", "TAIL"): "xnoise_n nd2 vlb ntail 0"}
-    lines = []
-    for (gate, source), head in wanted.items():
-        if (gate, source) not in devices:
-            raise ValueError(f"himara_latch has no device with gate {gate} and source {source}")
-        words = devices[(gate, source)]
-        lines.append(head + " " + " ".join(words[5:]))
+    """A copy of the StrongARM's input pair and tail as the slice holds them, biased as evaluation
+    starts (gates on VLB, tail on, drains at VDDD), with H sources reading the drain currents.
+    .noise of v(nout1, nout2) against VNIN is the pair's input-referred density. The devices are
+    found by their connections, so the schematic and the extracted slice serve alike."""
+    if "himara_slice" not in cells:
+        raise ValueError("himara_slice is not in the netlist")
+    nmos = [d for d in headroom.flatten(cells, "himara_slice") if d[1] == "sg13_lv_nmos"]
+    tails = [d for d in nmos if d[2][1] == "lat" and "vssd" in (d[2][0], d[2][2])]
+    if len(tails) != 1:
+        raise ValueError(f"himara_slice has {len(tails)} devices with gate LAT on VSSD, not one")
+    tail_net = tails[0][2][0] if tails[0][2][2] == "vssd" else tails[0][2][2]
+    wanted = [(tails[0], "xnoise_tail ntail vddd 0 0")]
+    for gate, head in (("lp", "xnoise_p nd1 nin ntail 0"), ("ln", "xnoise_n nd2 vlb ntail 0")):
+        found = [d for d in nmos if d[2][1] == gate and tail_net in (d[2][0], d[2][2])]
+        if len(found) != 1:
+            raise ValueError(f"himara_slice has {len(found)} devices with gate {gate} on the "
+                             "StrongARM's tail, not one")
+        wanted.append((found[0], head))
+    lines = [f"{head} {device[1]} " + " ".join(device[3]) for device, head in wanted]
     return lines + ["VNIN nin vlb dc 0 ac 1", "VND1 vddd nd1 0", "VND2 vddd nd2 0",
                     "HN1 nout1 0 VND1 1", "HN2 nout2 0 VND2 1"]
 

@@ -12,8 +12,8 @@ BIG = 1e3               # margin of a point not counted, volts
 
 
 def flatten(cells, name, nets=None, path=()):
-    """The kit devices under subcircuit `name` as (path, cell, terminals) with the terminals named
-    as nets of the top subcircuit; inner nets of a child get its path as prefix."""
+    """The kit devices under subcircuit `name` as (path, cell, terminals, parameters) with the
+    terminals named as nets of the top subcircuit; inner nets of a child get its path as prefix."""
     ports, body = cells[name]
     nets = {p.lower(): p.lower() for p in ports} if nets is None else nets
     prefix = ".".join(path)
@@ -38,7 +38,7 @@ def flatten(cells, name, nets=None, path=()):
             found += flatten(cells, cell, {p.lower(): net(c) for p, c in zip(child_ports, conns)},
                              here)
         else:
-            found.append((here, cell, [net(c) for c in conns]))
+            found.append((here, cell, [net(c) for c in conns], [w for w in words[1:] if "=" in w]))
     return found
 
 
@@ -54,7 +54,7 @@ def preamp_devices(cells, slice_name="himara_slice"):
     cs = common.pop()
     # dummies beside the pair have their gates on CS and stay off
     pair = {}
-    for path, _, (d, g, s, _b) in devices:
+    for path, _, (d, g, s, _b), _ in devices:
         if g not in ("vbp", cs) and cs in (d, s):
             pair.setdefault(g, []).append(path)
     if len(pair) != 2:

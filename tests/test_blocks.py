@@ -92,8 +92,27 @@ def test_still_deck(tmp_path):
 
 def test_latch_pair_needs_the_pair():
     cells = chain.subcircuits(CELLS.read_text().replace("X2 INN TAIL", "X2 INN X9"))
-    with pytest.raises(ValueError, match="INN"):
+    with pytest.raises(ValueError, match="gate ln"):
         blocks.latch_pair_lines(cells)
+
+
+FLAT_SLICE = """.subckt himara_slice VH TAP VBP VLB RST EQ LAT Q QB VDDA VSSA VDDD VSSD
+X0 xl_tail LAT VSSD VSSD sg13_lv_nmos w=4e-06 ng=2 l=0.13u
+X1 xl_x1 lp xl_tail VSSD sg13_lv_nmos w=6e-06 ng=2 l=0.42u
+X2 xl_tail ln xl_x2 VSSD sg13_lv_nmos w=6e-06 ng=2 l=0.42u
+X3 xl_outn xl_outp xl_x1 VSSD sg13_lv_nmos w=3e-06 ng=1 l=0.35u
+.ends
+"""
+
+
+def test_latch_pair_of_the_flat_extracted_slice():
+    cells = chain.subcircuits(FLAT_SLICE)
+    lines = blocks.latch_pair_lines(cells)
+    assert lines[:3] == ["xnoise_tail ntail vddd 0 0 sg13_lv_nmos w=4e-06 ng=2 l=0.13u",
+                         "xnoise_p nd1 nin ntail 0 sg13_lv_nmos w=6e-06 ng=2 l=0.42u",
+                         "xnoise_n nd2 vlb ntail 0 sg13_lv_nmos w=6e-06 ng=2 l=0.42u"]
+    assert blocks.latch_prefix(cells) == "xl_"
+    assert blocks.latch_prefix(chain.subcircuits(CELLS.read_text())) == "xl."
 
 
 # readings
@@ -223,7 +242,7 @@ def _synthetic_run():
                       f"xs{k}.po_p": po / 2, f"xs{k}.po_n": -po / 2,
                       f"xs{k}.lp": 0.44 * po + 0.7, f"xs{k}.ln": -0.44 * po + 0.7})
     return {"taps": taps, "top": top, "current": current, "inputs": inputs, "waves": waves,
-            "vddd": vddd, "tconv": tconv, "lead": lead, "trim_code": code}
+            "vddd": vddd, "tconv": tconv, "lead": lead, "trim_code": code, "latch": "xl."}
 
 
 def test_slice_figures_known_answers():
