@@ -159,15 +159,10 @@ class Chain(bench.Conversions):
 
 def top_transition(s, trim_code, half_window, halvings, tag="t15", reltol=None, repeats=1):
     """T15 on the chain at the run's supply and temperature, bisected in one transient over
-    375 mV +- half_window. The ends lie far from the trip point and take one conversion each."""
+    375 mV +- half_window. The ends are not simulated: a trip point that every halving placed on
+    one side raises."""
     lo, hi = TOP_TRANSITION - half_window, TOP_TRANSITION + half_window
-    calls = []
-
-    def above(v):
-        calls.append(v)
-        return chain.above(vin=v, repeats=1 if len(calls) <= 2 else None)
-
     with Chain(s, lo, trim_code, tag, False, reltol=reltol, repeats=repeats) as chain:
-        t15 = measure.bisect_trip(above, lo, hi, halvings)
+        t15 = measure.bisect_trip(lambda v: chain.above(vin=v), lo, hi, halvings, check_ends=False)
         chain.check_temp(s.temp)
     return t15

@@ -98,18 +98,12 @@ class Levels(bench.Conversions):
 
 def transition_levels(s, trim_code, half_window, halvings, tag="tk", reltol=None, repeats=1):
     """T1..T15 bisected at once in one transient, each window centred on its tap's DC value; also
-    returns those taps. The windows' ends lie far from the trip points, so they take one
-    conversion each."""
-    calls = []
-
-    def above(vins):
-        calls.append(vins)
-        return deck.above(vins, 1 if len(calls) <= 2 else None)
-
+    returns those taps. The window's ends are not simulated: a slice whose every halving went one
+    way raises, since its trip point lies at or beyond an end."""
     with Levels(s, trim_code, tag, reltol=reltol, repeats=repeats) as deck:
         deck.start()
         taps = deck.taps_dc()
         lo, hi = windows(taps, half_window)
-        tk = measure.bisect_many(above, lo, hi, halvings)
+        tk = measure.bisect_many(deck.above, lo, hi, halvings, check_ends=False)
         deck.check_temp(s.temp)
     return tk, taps

@@ -226,39 +226,29 @@ def read_wrdata(path, names):
 
 
 # transition levels
-def bisect_trip(decide: Callable[[float], bool], lo, hi, n):
+def bisect_trip(decide: Callable[[float], bool], lo, hi, n, check_ends=True):
     """Trip point of a comparator by bisection.
 
-    decide(v) is True when the comparator reads 'above' at input v. Both ends are checked first:
-    decide(lo) must be False and decide(hi) True, or ValueError. Then n halvings of [lo, hi];
-    returns the middle of the last interval (within (hi - lo) / 2**(n + 1) of the trip point).
+    decide(v) is True when the comparator reads 'above' at input v. With check_ends both ends are
+    checked first: decide(lo) must be False and decide(hi) True, or ValueError. Then n halvings of
+    [lo, hi]; returns the middle of the last interval (within (hi - lo) / 2**(n + 1) of the trip
+    point). Without check_ends a trip point that every halving placed on one side, at or beyond
+    the window's end, raises instead.
     """
-    lo, hi = float(lo), float(hi)
-    if not (math.isfinite(lo) and math.isfinite(hi) and lo < hi):
-        raise ValueError(f"need finite lo < hi, got {lo}, {hi}")
-    if isinstance(n, bool) or not isinstance(n, numbers.Integral) or n < 1:
-        raise ValueError(f"n must be a positive integer, got {n!r}")
-    at_lo = _decision(decide(lo), lo)
-    at_hi = _decision(decide(hi), hi)
-    if at_lo or not at_hi:
-        raise ValueError(f"ends do not straddle the trip point: decide({lo}) = {at_lo}, "
-                         f"decide({hi}) = {at_hi}")
-    for _ in range(int(n)):
-        mid = 0.5 * (lo + hi)
-        if _decision(decide(mid), mid):
-            hi = mid
-        else:
-            lo = mid
-    return 0.5 * (lo + hi)
+    found = bisect_many(lambda v: [decide(v[0])], [lo], [hi], n, check_ends)
+    return found[0]
 
 
-def bisect_many(decide_all: Callable[[Sequence[float]], Sequence[bool]], lo, hi, n):
+def bisect_many(decide_all: Callable[[Sequence[float]], Sequence[bool]], lo, hi, n,
+                check_ends=True):
     """Trip points of several comparators at once, each bisected on its own input.
 
     decide_all(v) takes one input per comparator and returns one decision per comparator (True
-    = 'above'), from a single simulation. lo and hi are per-comparator ends. Both ends are
-    checked first, in two calls, and must straddle every trip point, or ValueError names the
-    comparators that do not. Then n halvings; returns the middles of the last intervals.
+    = 'above'), from a single simulation. lo and hi are per-comparator ends. With check_ends both
+    ends are checked first, in two calls, and must straddle every trip point, or ValueError names
+    the comparators that do not. Then n halvings; returns the middles of the last intervals.
+    Without check_ends the two calls are saved, and a comparator whose every decision went the
+    same way, so that its trip point lies in the window's first or last step or beyond, raises.
     """
     lo = [float(x) for x in lo]
     hi = [float(x) for x in hi]
@@ -276,17 +266,25 @@ def bisect_many(decide_all: Callable[[Sequence[float]], Sequence[bool]], lo, hi,
             raise ValueError(f"{len(d)} decisions for {m} comparators")
         return [_decision(x, f"comparator {i + 1} at {v[i]}") for i, x in enumerate(d)]
 
-    at_lo, at_hi = call(lo), call(hi)
-    bad = [i + 1 for i in range(m) if at_lo[i] or not at_hi[i]]
-    if bad:
-        raise ValueError(f"ends do not straddle the trip point of comparators {bad}")
+    if check_ends:
+        at_lo, at_hi = call(lo), call(hi)
+        bad = [i + 1 for i in range(m) if at_lo[i] or not at_hi[i]]
+        if bad:
+            raise ValueError(f"ends do not straddle the trip point of comparators {bad}")
+    seen = [set() for _ in range(m)]
     for _ in range(int(n)):
         mid = [0.5 * (a + b) for a, b in zip(lo, hi)]
         for i, above in enumerate(call(mid)):
+            seen[i].add(above)
             if above:
                 hi[i] = mid[i]
             else:
                 lo[i] = mid[i]
+    if not check_ends:
+        bad = [i + 1 for i in range(m) if len(seen[i]) < 2]
+        if bad:
+            raise ValueError(f"the trip points of comparators {bad} lie at or beyond the ends of "
+                             "their windows")
     return [0.5 * (a + b) for a, b in zip(lo, hi)]
 
 

@@ -158,7 +158,7 @@ def test_top_transition_known_answer(monkeypatch, tmp_path):
     want = 0.375 * (1 + 0.0123 + chain.STEP * (14 - 15.5))
     assert t15 == pytest.approx(want, abs=0.04 / 2 ** 6) and fake.temp == -20
     assert not fake.at_trim
-    # the ends first, one conversion each; then the halvings with the deck's own count
-    assert [c[0] for c in calls[:2]] == pytest.approx([0.355, 0.395])
-    assert [c[2] for c in calls] == [1, 1] + [None] * 5
+    # the halvings alone, with the deck's own count; the ends are not simulated
+    assert calls[0][0] == pytest.approx(0.375)
+    assert [c[2] for c in calls] == [None] * 5
     assert all(c[1] == 14 for c in calls)

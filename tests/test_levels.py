@@ -147,8 +147,8 @@ def test_transition_levels_known_answers(monkeypatch, tmp_path):
     tk, taps = levels.transition_levels(_setting(tmp_path), 16, 0.02, 5)
     assert taps == fake.taps and fake.temp == 85
     assert tk == pytest.approx([t + o for t, o in zip(fake.taps, offsets)], abs=0.04 / 2 ** 6)
-    # the operating point first, then the ends with one conversion each, then the halvings
-    assert calls == ["start", 1, 1] + [None] * 5
+    # the operating point first, then the halvings alone; the ends are not simulated
+    assert calls == ["start"] + [None] * 5
 
 
 def test_transition_levels_outside_window_raises(monkeypatch, tmp_path):

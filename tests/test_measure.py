@@ -298,3 +298,30 @@ def test_bisect_many_garbled_decisions():
         m.bisect_many(lambda v: [0.5 for _ in v], [0.1], [0.3], 4)      # not a bool
     with pytest.raises(ValueError):
         m.bisect_many(lambda v: [True], [0.1, 0.2], [0.3, 0.4], 4)      # too few decisions
+
+
+def test_bisect_many_without_ends_known_answers_and_calls():
+    trips = [0.0123, -0.0071]
+    calls = []
+
+    def decide(v):
+        calls.append(list(v))
+        return [x > t for x, t in zip(v, trips)]
+
+    found = m.bisect_many(decide, [-0.02, -0.02], [0.02, 0.02], 5, check_ends=False)
+    assert len(calls) == 5
+    assert found == pytest.approx(trips, abs=0.04 / 2 ** 6)
+
+
+@pytest.mark.parametrize("trip", [0.0199, 0.03, -0.0199, -0.03])
+def test_bisect_many_without_ends_raises_at_or_beyond_an_end(trip):
+    with pytest.raises(ValueError, match="comparators \\[2\\]"):
+        m.bisect_many(lambda v: [v[0] > 0.001, v[1] > trip], [-0.02, -0.02], [0.02, 0.02],
+                            5, check_ends=False)
+
+
+def test_bisect_trip_without_ends():
+    assert m.bisect_trip(lambda v: v > 0.3751, 0.355, 0.395, 5, check_ends=False) == \
+        pytest.approx(0.3751, abs=0.04 / 2 ** 6)
+    with pytest.raises(ValueError):
+        m.bisect_trip(lambda v: v > 0.40, 0.355, 0.395, 5, check_ends=False)
