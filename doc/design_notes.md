@@ -344,3 +344,57 @@ schematic netlists, not a sign-off bench.
     schematic slice's netlist used to carry along; the extracted slice does not, and the levels
     bench stopped with "himara_front is not in the netlist". Fix: every bench that trims on the
     chain lists himara_front.
+
+## The model's block simulations
+
+51. **A linear read of the preamp output missed the latch's offset.** Reading LP - LN at 7.4 ns put
+    slice 8's trip point at -6.62 mV on VIN, against -7.89 mV bisected on the same deck: the kick
+    at LAT, after the read, moves the decision. Fix: the latch outputs' difference is read at a
+    fixed delay into regeneration, where it grows in proportion to the input; it lands within
+    0.15 mV of the bisection.
+
+52. **Three slices kick the ladder less than fifteen.** At tt the model's three-slice deck puts T8
+    1.5 mV above the levels deck. It is left in the model's error (model_tl_rms_lsb 0.063 at tt and
+    0.091 at fast on the schematic slice).
+
+53. **An alter replaces the whole PWL source.** Two steps issued in one pause lost the first. Fix:
+    one PWL holding every step.
+
+54. **Tracking measured on the lighter chain cost too much.** It took 22 to 35 CPU-s, since each
+    operating point needed gmin stepping and .noise cannot use KLU. Fix: the still deck with probe
+    front ends, and `.option noopiter` to skip the plain Newton attempt.
+
+55. **Fifteen times one slice's input capacitance was wrong.** It read 1.45 pF on VH against
+    1.75 pF on the chain, because the input capacitance depends on VH - tap. Fix: probe front ends
+    at three taps, interpolated over all fifteen.
+
+56. **reltol 1e-3 not adopted on the slices deck.** It halved that deck's time but moved the
+    model's T15 by 1.5 mV, more than the levels' 0.63 mV resolution, so the deck stays at 1e-4.
+
+57. **The ideal SNDR depends on the amplitude.** An ideal 4-bit quantizer reads 25.59 dB at the
+    full window and 25.84 dB 0.1 dB inside it, so the record is 0.1 dB inside the window.
+
+58. **The block decks named the StrongARM's nets as the schematic nests them.** On the extracted
+    slice the levels bench stopped with "no such vector xs1.xl.outp" (the flat netlist names it
+    xl_outp), and the latch pair's noise copy was read from himara_latch, which the extracted
+    slice does not carry. Fix: the prefix follows the netlist, and the pair and tail are found in
+    the slice by their connections (LAT and VSSD, LP and LN on the tail).
+
+59. **The window's ends cost two conversions a search.** Each bisection simulated both ends of its
+    window first, two of seven conversions of the levels deck. Fix: the ends are not simulated; a
+    trip point that every halving placed on one side raises, as the end check did. The levels
+    deck went from 117 to 98 CPU-s at tt on the extracted slice, and T15 on the chain from 79 to
+    61 CPU-s.
+
+## The controller
+
+60. **The ones count did not fit between capture and DOUT.** With Q registered at 10.0 ns and DOUT
+    at 12.5 ns, the majority vote and ones count missed setup at the kit's slow Liberty corner
+    (1.08 V, 125 C) by 0.46 ns after synthesis and 0.35 ns after the floorplan's repair; three other
+    ways of writing the count gave the same netlist. The capture registers were then removed and
+    DOUT took Q straight through the vote and the count; the review that followed is R3 in
+    doc/design_review.rst.
+
+61. **OpenROAD crashed in timing-driven placement** (signal 6 in OpenSTA's required-time search)
+    with the first SDC, where Q entered capture registers timed from LAT. It did not recur with the
+    final constraints.

@@ -1,0 +1,69 @@
+# Himara datasheet
+
+Himara is a 4-bit flash analog-to-digital converter macro on IHP SG13G2 that converts one sample
+every 10 ns. It digitizes the held output of a pulsed ultra-wideband energy detector over a 0.4 V
+single-ended window, from a 1.08 to 1.32 V supply and from -20 to 85 C. A production trim of five
+bits sets its full scale within 0.5 LSB after one test at 27 C and 1.2 V.
+
+## Function
+
+A CMOS track-and-hold samples VIN on a 0.7 pF MIM capacitor. Fifteen comparators compare the held
+voltage VH with the taps of a 16-segment rppd ladder, which a PMOS current DAC feeds from IREF.
+Each comparator is a PMOS preamplifier whose output offset is stored on two series MIM capacitors,
+followed by a StrongARM latch and an SR latch. The controller, clocked at four times the sample
+rate, sequences track, offset storage, release and evaluation, votes each thermometer bit with its
+neighbours (majority of three) and encodes the result into DOUT[3:0].
+
+The transfer is ideal for a code k between transitions k x 25 mV and (k + 1) x 25 mV, so code 0
+covers VIN below 25 mV and code 15 covers VIN above 375 mV.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VIN | input | 0 to 0.4 V; the converter is specified from a 100 ohm source |
+| IREF | input | reference current, 10 uA drawn out of the pin |
+| CLK | input | 400 MHz, 50 % duty cycle |
+| RSTN | input | asynchronous reset, active low, released synchronously |
+| TRIM[4:0] | input | static full-scale trim code, 0 to 31 |
+| DOUT[3:0] | output | conversion result, binary |
+| DCLK | output | data strobe; DOUT is valid at its rising edge |
+| VDDA, VSSA | supply | analog supply: track-and-hold, ladder, trim DAC, preamplifiers |
+| VDDD, VSSD | supply | digital supply: latches, switch drivers, controller |
+
+VDDA and VDDD are each 1.08 to 1.32 V and may differ.
+
+## Timing
+
+One conversion takes four clock periods (10 ns at 100 MS/s). Times are from the start of a
+conversion.
+
+| signal | interval | action |
+|---|---|---|
+| TRK | 0 to 5.0 ns | the track-and-hold tracks VIN; its fall at 5.0 ns is the sampling instant |
+| RST | 0 to 2.5 ns | offset storage: each preamplifier's inputs are shorted on its tap and its output offset is stored on the coupling capacitors |
+| release | 2.5 to 5.0 ns | inside each comparator the latch-side reset switches open first, then the input short, then the input connects to VH |
+| LAT | 7.5 to 10.0 ns | the StrongARM latches decide; the SR latches hold the decision until the next LAT |
+| EQ | 10.0 to 11.25 ns | the preamplifier outputs are shorted, and each comparator holds its own short until its input short has closed again |
+| DOUT | changes at 12.5 ns | the code of the sample taken at 5.0 ns |
+| DCLK | rises at 15.0 ns, falls at 20.0 ns | DOUT is stable from 2.5 ns before DCLK's rise to 7.5 ns after it |
+
+The latency from the sampling instant to DOUT is 7.5 ns. At 150 MS/s (a 600 MHz clock) every
+interval scales by 2/3.
+
+While RSTN is low, TRK and RST are held high and LAT and EQ low. VH then follows VIN and every
+comparator idles in offset storage. The first conversion starts on the third rising clock edge
+after RSTN rises, and its code is valid at the first DCLK rise.
+
+## Trim
+
+Full scale is set by TRIM[4:0], which steers binary-weighted 1, 2, 4, 8 and 16 unit currents of
+the DAC to the top of the ladder beside a fixed 86 units. Each code step moves full scale by
+0.985 % of the middle of the range, and the range spans more than 15 % each way.
+
+The trim code is found once per die at 27 C and 1.2 V with a DC input half a trim step below the
+top transition, 373.15 mV. The routine bisects TRIM[4:0] and returns the lowest code at which the
+converter reads this level as a code below 15. A die that already reads below 15 at code 0, or not
+yet at code 31, is out of the trim range and is rejected. The routine is himara/trim.py.
+
+## Characteristics
