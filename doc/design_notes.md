@@ -383,8 +383,8 @@ schematic netlists, not a sign-off bench.
 59. **The window's ends cost two conversions a search.** Each bisection simulated both ends of its
     window first, two of seven conversions of the levels deck. Fix: the ends are not simulated; a
     trip point that every halving placed on one side raises, as the end check did. The levels
-    deck went from 117 to 98 CPU-s at tt on the extracted slice, and T15 on the chain from 79 to
-    61 CPU-s.
+    deck went from 117 to 98 CPU-s at tt on the extracted slice, and a fullscale run at slow
+    (trim and T15) from about 87 to 75 CPU-s.
 
 ## The controller
 
