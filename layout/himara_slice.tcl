@@ -224,20 +224,27 @@ proc loads {xr xvssa} {
   }
 }
 
-# equalising switch M3 across the preamp outputs, finger along x, gate on the left
+# equalising switch M3 across the preamp outputs, finger along y, EQL on both gate ends; PO_P
+# leaves the left column upwards and PO_N the right one downwards, so that the switch and EQL look
+# the same from either output
 proc eq_switch {xe} {
   global yc
-  device XF_XP_M3 sg13_lv_nmos $xe $yc 270 w 2 l 0.13 nf 1 guard 0 topc 1 botc 0 \
+  device XF_XP_M3 sg13_lv_nmos $xe $yc 0 w 2 l 0.13 nf 1 guard 0 topc 1 botc 1 conn_gates 0 \
     viasrc 0 viadrn 0 viagate 0
-  # source row (top) to PO_P, drain row (bottom) to PO_N
-  stack 1 3 [expr {$xe + 0.6}] [expr {$yc + 0.255}]
-  vbar metal3 [expr {$xe + 0.6}] [expr {$yc + 0.255}] [expr {$yc + 3.25}]
-  via 3 [expr {$xe + 0.6}] [expr {$yc + 3.25}]
-  stack 1 3 [expr {$xe - 0.4}] [expr {$yc - 0.255}]
-  vbar metal3 [expr {$xe - 0.4}] [expr {$yc - 0.255}] [expr {$yc - 3.25}]
-  via 3 [expr {$xe - 0.4}] [expr {$yc - 3.25}]
-  # gate to EQL
-  stack 1 3 [expr {$xe - 1.2}] $yc
+  foreach s {1 -1} {
+    set xcolumn [expr {$xe - $s*0.255}]
+    set xriser [expr {$xe - $s*0.9}]
+    set y [expr {$yc + $s*0.5}]
+    via 1 $xcolumn $y
+    hbar metal2 $y $xcolumn $xriser
+    via 2 $xriser $y
+    vbar metal3 $xriser $y [expr {$yc + $s*3.25}]
+    via 3 $xriser [expr {$yc + $s*3.25}]
+    stack 1 3 $xe [expr {$yc + $s*1.3}]
+  }
+
+  # EQL runs on across both output straps, so that it couples into each alike
+  vbar metal3 $xe [expr {$yc - 5.5}] [expr {$yc + 5.5}]
 }
 
 # coupling capacitors stacked about the axis; bottom plates on the PO straps, top plates led out
@@ -284,51 +291,90 @@ proc reset_switches {xr} {
   }
   vbar metal4 [expr {$xr + 0.9}] [expr {$yc - 0.805}] [expr {$yc + 0.805}]
 
-  # dummy: every column on VLB, gates on RST
+  # dummy: every column on VLB, gates on RST from both ends, so that RST couples into both
+  # capacitors' bottom plates alike
   set xd [expr {$xr - 2.2}]
-  device XMRD sg13_lv_pmos $xd $yc 0 w 3 l 0.13 nf 2 guard 0 topc 1 botc 0 conn_gates 0 \
+  device XMRD sg13_lv_pmos $xd $yc 0 w 3 l 0.13 nf 2 guard 0 topc 1 botc 1 conn_gates 0 \
     viasrc 0 viadrn 0 viagate 0
   foreach dx {-0.51 0 0.51} { via 1 [expr {$xd + $dx}] $yc }
   hbar metal2 $yc [expr {$xd - 0.66}] [expr {$xr + 0.15}]
   via 2 $xr $yc
-  rect metal1 [expr {$xd - 0.385}] [expr {$yc + 1.545}] [expr {$xd + 0.385}] [expr {$yc + 1.705}]
-  stack 1 4 $xd [expr {$yc + 1.7}]
-  vbar metal4 $xd $yc [expr {$yc + 1.7}]
+  foreach s {1 -1} {
+    rect metal1 [expr {$xd - 0.385}] [expr {$yc + $s*1.64}] [expr {$xd + 0.385}] [expr {$yc + $s*1.8}]
+    stack 1 4 $xd [expr {$yc + $s*1.76}]
+  }
+  vbar metal4 $xd [expr {$yc - 1.76}] [expr {$yc + 1.76}]
 
   rect nwell [expr {$xr - 3.17}] [expr {$yc - 4.99}] [expr {$xr + 0.97}] [expr {$yc + 4.99}]
 }
 
-# StrongARM: tail and input pair on the axis, the OUTN half above and the OUTP half below
-proc strongarm {xl} {
+# StrongARM: the tail on the axis between two stacks of input fingers, the OUTN half above and the
+# OUTP half below; the latch outputs leave for the set-reset stage, which starts at xout
+proc strongarm {xl xout} {
   global yc
-  set xm [expr {$xl + 4.4}]
+  set xm [expr {$xl + 4.6}]
+  set xa [expr {$xm - 2.55}]
+  set xb [expr {$xm + 2.55}]
 
-  # tail M0 on LAT, source to VSSD
-  device XL_M0 sg13_lv_nmos [expr {$xl + 1.4}] $yc 0 w 2 l 0.13 nf 2 guard 0 topc 1 botc 1 \
-    conn_gates 0 viasrc 0 viadrn 0 viagate 0
+  # tail M0 on LAT, outer columns on TAIL, the middle one to VSSD
+  device XL_M0 sg13_lv_nmos $xm $yc 0 w 2 l 0.13 nf 2 guard 0 topc 1 botc 1 conn_gates 0 \
+    viasrc 0 viadrn 0 viagate 0
   foreach s {1 -1} {
     set yg [expr {$yc + $s*1.22}]
-    rect metal1 [expr {$xl - 0.15}] [expr {$yg - 0.08}] [expr {$xl + 1.785}] [expr {$yg + 0.08}]
-    stack 1 3 $xl [expr {$yg + $s*0.075}]
-    stack 1 4 [expr {$xl + 1.4}] [expr {$yc + $s*0.6}]
+    set ylat [expr {$yc + $s*1.27}]
+    rect metal1 [expr {$xm - 0.95}] [expr {$yg - 0.08}] [expr {$xm + 0.385}] [expr {$yg + 0.08}]
+    stack 1 4 [expr {$xm - 0.8}] $ylat
+    hbar metal4 $ylat $xl [expr {$xm - 0.8}]
+    via 3 $xl $ylat
+    stack 1 4 $xm [expr {$yc + $s*0.6}]
   }
-  foreach dx {0.89 1.91} { via 1 [expr {$xl + $dx}] $yc }
 
-  # input pair, fingers A B B A (A: M1 on LP, B: M2 on LN), columns X1 TAIL X2 TAIL X1
-  device XL_M12 sg13_lv_nmos $xm $yc 0 w 3 l 0.42 nf 4 guard 0 topc 1 botc 1 conn_gates 0 \
+  # input pair: two stacks of horizontal fingers on TAIL rows, M1 (LP, X1) above M2 (LN, X2) on the
+  # left and below it on the right; every drain row is an outer row of its own
+  device XL_M12_LEFT sg13_lv_nmos $xa $yc 270 w 3 l 0.42 nf 2 guard 0 topc 1 botc 0 conn_gates 0 \
     viasrc 0 viadrn 0 viagate 0
-  foreach {f owner} {0 a 1 b 2 b 3 a} {
-    set x [expr {$xm + ($f - 1.5)*0.8}]
-    rect metal1 [expr {$x - 0.19}] [expr {$yc + 1.64}] [expr {$x + 0.19}] [expr {$yc + 2.0}]
-    rect metal1 [expr {$x - 0.19}] [expr {$yc - 2.0}] [expr {$x + 0.19}] [expr {$yc - 1.64}]
-    if {$owner eq "a"} { via 1 $x [expr {$yc + 1.85}] } else { via 1 $x [expr {$yc - 1.85}] }
+  device XL_M12_RIGHT sg13_lv_nmos $xb $yc 90 w 3 l 0.42 nf 2 guard 0 topc 1 botc 0 conn_gates 0 \
+    viasrc 0 viadrn 0 viagate 0
+  rect metal1 [expr {$xa + 1.4}] [expr {$yc - 0.13}] [expr {$xm - 0.38}] [expr {$yc + 0.13}]
+  rect metal1 [expr {$xm + 0.38}] [expr {$yc - 0.13}] [expr {$xb - 1.4}] [expr {$yc + 0.13}]
+  foreach dx {-0.51 0.51} { via 1 [expr {$xm + $dx}] $yc }
+  hbar metal2 $yc [expr {$xm - 0.51}] [expr {$xm + 0.51}]
+
+  # X1 from the left top row and the right bottom row onto a metal4 bar above, X2 the other way;
+  # the bars mirror each other, and X2's taps are X1's mirrored and moved 1 um right, so that each
+  # riser crosses the same rows
+  foreach {s dx} {1 -0.5 -1 0.5} {
+    set xleft [expr {$xa + $dx}]
+    set xright [expr {$xb + $dx}]
+    set ybar [expr {$yc + $s*2.4}]
+    stack 1 3 $xleft [expr {$yc + $s*0.8}]
+    stack 1 3 $xright [expr {$yc - $s*0.8}]
+    vbar metal3 $xleft [expr {$yc + $s*0.8}] $ybar
+    vbar metal3 $xright [expr {$yc - $s*0.8}] $ybar
+    via 3 $xleft $ybar
+    via 3 $xright $ybar
+    hbar metal4 $ybar [expr {$xa - 0.5}] [expr {$xb + 0.5}]
   }
-  foreach dx {-0.8 0.8} { via 1 [expr {$xm + $dx}] $yc }
-  hbar metal2 $yc [expr {$xl + 0.74}] [expr {$xm + 0.95}]
-  foreach dx {-1.6 1.6} { via 1 [expr {$xm + $dx}] [expr {$yc + 1.0}] }
-  hbar metal2 [expr {$yc + 1.0}] [expr {$xm - 1.75}] [expr {$xm + 1.75}]
-  via 1 $xm [expr {$yc - 1.0}]
-  hbar metal2 [expr {$yc - 1.0}] [expr {$xl + 2.9}] [expr {$xm + 0.15}]
+
+  # LP to M1's fingers and LN to M2's: on the left straight onto the gate contacts, on the right
+  # through stubs to risers of their own; the bars and stubs of both nets run on to the outer riser
+  set xend [expr {$xb + 2.95}]
+  foreach {s xriser} [list 1 [expr {$xb + 2.2}] -1 [expr {$xb + 2.8}]] {
+    set xpad [expr {$xa - 1.675}]
+    set ybar [expr {$yc + $s*1.85}]
+    via 1 $xpad [expr {$yc + $s*0.4}]
+    vbar metal2 $xpad [expr {$yc + $s*0.4}] $ybar
+    hbar metal2 $ybar $xl $xend
+    set yright [expr {$yc - $s*0.4}]
+    rect metal1 [expr {$xb + 1.545}] [expr {$yright - 0.13}] $xend [expr {$yright + 0.13}]
+    via 1 $xriser $yright
+    vbar metal2 $xriser $yright $ybar
+  }
+
+  # cross coupling on two risers right of the pair, OUTP's 0.55 um further out; 1.5 um to LN's riser
+  # and 2 um to the VSSD bus keep either from coupling more into one output
+  set xoutn [expr {$xb + 4.3}]
+  set xoutp [expr {$xoutn + 0.55}]
 
   # orientations of M3, M5, M9 and M7 above the axis, then of their mirrors M4, M6, M10 and M8
   foreach {s o3 o5 o9 o7 top} {1 90 90v 270 90v 1 -1 90v 90 270v 90 0} {
@@ -341,64 +387,63 @@ proc strongarm {xl} {
       viasrc 0 viadrn 0 viagate 0
     device $n5 sg13_lv_pmos $xm $y5 $o5 w 6 l 0.35 nf 1 guard 0 topc 1 botc 0 \
       viasrc 0 viadrn 0 viagate 0
-    device $n9 sg13_lv_pmos [expr {$xl + 2.7}] $y7 $o9 w 1 l 0.13 nf 1 guard 0 topc 1 botc 0 \
+    device $n9 sg13_lv_pmos [expr {$xm - 1.7}] $y7 $o9 w 1 l 0.13 nf 1 guard 0 topc 1 botc 0 \
       viasrc 0 viadrn 0 viagate 0
-    device $n7 sg13_lv_pmos [expr {$xl + 4.6}] $y7 $o7 w 1 l 0.13 nf 1 guard 0 topc 1 botc 0 \
+    device $n7 sg13_lv_pmos [expr {$xm + 0.2}] $y7 $o7 w 1 l 0.13 nf 1 guard 0 topc 1 botc 0 \
       viasrc 0 viadrn 0 viagate 0
 
-    # X1 (X2 below): pair drains, M3 source, M9 drain
-    set x1 [expr {$xl + 3.05}]
-    stack 2 3 $x1 [expr {$yc + $s*1.0}]
+    # X1 (X2 below): from the bar to the M3 source and the M9 drain
+    set x1 [expr {$xm - 1.35}]
+    via 3 $x1 [expr {$yc + $s*2.4}]
     stack 1 3 $x1 [expr {$yc + $s*2.885}]
     stack 1 3 $x1 [expr {$yc + $s*6.545}]
-    vbar metal3 $x1 [expr {$yc + $s*1.0}] [expr {$yc + $s*6.545}]
+    vbar metal3 $x1 [expr {$yc + $s*2.4}] [expr {$yc + $s*6.545}]
 
     # OUTN (OUTP below): drains of M3, M5, M7
-    set xo [expr {$xl + 4.2}]
+    set xo [expr {$xm - 0.2}]
     stack 1 3 $xo [expr {$yc + $s*3.615}]
     stack 1 3 $xo [expr {$yc + $s*4.585}]
     stack 1 3 $xo [expr {$yc + $s*6.545}]
     vbar metal3 $xo [expr {$yc + $s*3.615}] [expr {$yc + $s*6.545}]
 
-    # gates of M3 and M5, joined on metal2
-    stack 1 2 [expr {$xl + 6.1}] $y3
-    stack 1 2 [expr {$xl + 7.6}] $y5
-    hbar metal2 $y3 [expr {$xl + 6.1}] [expr {$xl + 7.75}]
-    vbar metal2 [expr {$xl + 7.75}] $y3 $y5
+    # gates of M3 and M5, joined on metal2 and led out to the other half's riser
+    set xcross [expr {$top ? $xoutp : $xoutn}]
+    stack 1 2 [expr {$xm + 1.7}] $y3
+    stack 1 2 [expr {$xm + 3.2}] $y5
+    hbar metal2 $y3 [expr {$xm + 1.7}] $xcross
+    vbar metal2 [expr {$xm + 3.35}] $y3 $y5
+    via 2 $xcross $y3
 
     # VDDD: M5 source row, M7 and M9 sources through the well tie
     set yn [expr {$yc + $s*7.75}]
-    rect nsd [expr {$xl + 1.4}] [expr {$yn - 0.15}] [expr {$xl + 5.6}] [expr {$yn + 0.15}]
-    rect nsc [expr {$xl + 1.47}] [expr {$yn - 0.08}] [expr {$xl + 5.53}] [expr {$yn + 0.08}]
-    rect metal1 [expr {$xl + 1.25}] [expr {$yn - 0.08}] [expr {$xl + 5.58}] [expr {$yn + 0.08}]
-    foreach dx {2.7 4.6} {
-      rect metal1 [expr {$xl + $dx - 0.13}] [expr {$yc + $s*7.0}] [expr {$xl + $dx + 0.13}] $yn
+    rect nsd [expr {$xm - 3.0}] [expr {$yn - 0.15}] [expr {$xm + 1.2}] [expr {$yn + 0.15}]
+    rect nsc [expr {$xm - 2.93}] [expr {$yn - 0.08}] [expr {$xm + 1.13}] [expr {$yn + 0.08}]
+    rect metal1 [expr {$xm - 3.15}] [expr {$yn - 0.08}] [expr {$xm + 1.18}] [expr {$yn + 0.08}]
+    foreach dx {-1.7 0.2} {
+      rect metal1 [expr {$xm + $dx - 0.13}] [expr {$yc + $s*7.0}] [expr {$xm + $dx + 0.13}] $yn
     }
-    stack 1 3 [expr {$xl + 1.4}] [expr {$yc + $s*5.315}]
-    stack 1 3 [expr {$xl + 1.4}] $yn
-    vbar metal3 [expr {$xl + 1.4}] [expr {$yc + $s*5.315}] [expr {$yc + $s*9.7}]
-    via 2 [expr {$xl + 1.4}] [expr {$yc + $s*9.7}]
+    stack 1 3 [expr {$xm - 3.0}] [expr {$yc + $s*5.315}]
+    stack 1 3 [expr {$xm - 3.0}] $yn
+    vbar metal3 [expr {$xm - 3.0}] [expr {$yc + $s*5.315}] [expr {$yc + $s*9.7}]
+    via 2 [expr {$xm - 3.0}] [expr {$yc + $s*9.7}]
 
     # LAT on M7 and M9
-    stack 1 4 [expr {$xl + 2.0}] $y7
-    stack 1 4 [expr {$xl + 5.3}] $y7
-    hbar metal4 $y7 $xl [expr {$xl + 5.3}]
+    stack 1 4 [expr {$xm - 2.4}] $y7
+    stack 1 4 [expr {$xm + 0.9}] $y7
+    hbar metal4 $y7 $xl [expr {$xm + 0.9}]
     via 3 $xl $y7
 
-    rect nwell [expr {$xl + 0.995}] [expr {$yc + $s*4.125}] [expr {$xl + 7.615}] [expr {$yc + $s*8.14}]
-  }
+    # OUTN (OUTP below) over to its riser and on to the set-reset stage
+    set xown [expr {$top ? $xoutn : $xoutp}]
+    stack 2 3 $xo [expr {$yc + $s*5.565}]
+    hbar metal2 [expr {$yc + $s*5.565}] $xo $xown
+    stack 2 3 $xown [expr {$yc + $s*5.565}]
+    vbar metal3 $xown [expr {$yc + $s*5.565}] [expr {$yc - $s*3.25}]
+    stack 2 3 $xown [expr {$yc + $s*1.55}]
+    hbar metal2 [expr {$yc + $s*1.55}] $xown $xout
 
-  # cross coupling: OUTN to the gates of M4 and M6, OUTP to the gates of M3 and M5
-  stack 2 3 [expr {$xl + 4.2}] [expr {$yc + 5.565}]
-  hbar metal2 [expr {$yc + 5.565}] [expr {$xl + 4.2}] [expr {$xl + 6.6}]
-  stack 2 3 [expr {$xl + 6.6}] [expr {$yc + 5.565}]
-  vbar metal3 [expr {$xl + 6.6}] [expr {$yc - 3.25}] [expr {$yc + 5.565}]
-  via 2 [expr {$xl + 6.6}] [expr {$yc - 3.25}]
-  stack 2 3 [expr {$xl + 4.2}] [expr {$yc - 5.565}]
-  hbar metal2 [expr {$yc - 5.565}] [expr {$xl + 4.2}] [expr {$xl + 7.15}]
-  stack 2 3 [expr {$xl + 7.15}] [expr {$yc - 5.565}]
-  vbar metal3 [expr {$xl + 7.15}] [expr {$yc - 5.565}] [expr {$yc + 3.25}]
-  via 2 [expr {$xl + 7.15}] [expr {$yc + 3.25}]
+    rect nwell [expr {$xm - 3.405}] [expr {$yc + $s*4.125}] [expr {$xm + 3.215}] [expr {$yc + $s*8.14}]
+  }
 }
 
 # set-reset stage: inverter and NOR above the axis (SP, QB), their mirror below (RP, Q); NMOS next
@@ -575,10 +620,10 @@ set xs 18.0
 set xt [expr {$xs + 7.2}]
 set xp [expr {$xt + 12.0}]
 set xe [expr {$xp + 7.6}]
-set xc [expr {$xe + 3.5}]
+set xc [expr {$xe + 5.5}]
 set xr [expr {$xc + 6.5}]
 set xl [expr {$xr + 2.0}]
-set xq [expr {$xl + 8.6}]
+set xq [expr {$xl + 14.0}]
 set width [expr {$xq + 5.6}]
 
 front_logic
@@ -589,20 +634,14 @@ loads [expr {$xp - 5.04}] [expr {$xs + 1.65}]
 eq_switch $xe
 coupling_caps $xc [expr {$xr - 1.0}]
 reset_switches $xr
-strongarm $xl
+strongarm $xl [expr {$xq + 1.3}]
 sr_stage $xq
 
 # preamp outputs on metal4 to the capacitors' bottom plates
-foreach s {1 -1} { hbar metal4 [expr {$yc + $s*3.25}] [expr {$xp - 3.8}] [expr {$xe + 0.8}] 0.4 }
+foreach s {1 -1} { hbar metal4 [expr {$yc + $s*3.25}] [expr {$xp - 3.8}] [expr {$xe + 1.05}] 0.4 }
 
-# LP and LN on metal2 from the capacitor landings to the reset switches and the latch pair
-foreach s {1 -1} { hbar metal2 [expr {$yc + $s*1.85}] [expr {$xr - 1.15}] [expr {$xl + 5.75}] }
-
-# latch outputs to the set-reset stage
-stack 2 3 [expr {$xl + 6.6}] [expr {$yc + 1.55}]
-hbar metal2 [expr {$yc + 1.55}] [expr {$xl + 6.6}] [expr {$xq + 1.3}]
-stack 2 3 [expr {$xl + 7.15}] [expr {$yc - 1.55}]
-hbar metal2 [expr {$yc - 1.55}] [expr {$xl + 7.15}] [expr {$xq + 1.3}]
+# LP and LN on metal2 from the capacitor landings to the reset switches and on into the latch
+foreach s {1 -1} { hbar metal2 [expr {$yc + $s*1.85}] [expr {$xr - 1.15}] $xl }
 
 # control lines from the front logic on metal4
 hbar metal4 8.5 0 [expr {$xs - 1.02}]
@@ -627,12 +666,13 @@ vbar metal5 3.51 $yc [expr {$yc + 0.6}]
 hbar metal5 $yc 3.51 [expr {$xr + 0.9}]
 via 4 [expr {$xr + 0.9}] $yc
 
-# EQL above the preamp, away from its outputs
+# EQL above the preamp; a stub below mirrors the line's run along PO_P's strap and across its load
+# riser
 vbar metal3 14.59 11.7 15.5
 via 3 14.59 15.5
-hbar metal4 15.5 14.59 [expr {$xe - 1.2}]
-via 3 [expr {$xe - 1.2}] 15.5
-vbar metal3 [expr {$xe - 1.2}] $yc 15.5
+hbar metal4 15.5 14.59 $xe
+foreach y {4.5 15.5} { via 3 $xe $y }
+hbar metal4 4.5 [expr {$xp - 4.2}] $xe
 
 # VDDD on the gates of XMD
 via 2 [expr {$xs - 1.95}] [expr {$yc - 4.2}]
@@ -641,7 +681,7 @@ via 2 [expr {$xs - 1.95}] 0.3
 
 # latch tail source to the VSSD bus
 foreach s {1 -1} {
-  hbar metal4 [expr {$yc + $s*0.6}] [expr {$xl + 1.4}] [expr {$xq + 0.35}]
+  hbar metal4 [expr {$yc + $s*0.6}] [expr {$xl + 4.6}] [expr {$xq + 0.35}]
   via 3 [expr {$xq + 0.35}] [expr {$yc + $s*0.6}]
 }
 
