@@ -398,3 +398,37 @@ schematic netlists, not a sign-off bench.
 61. **OpenROAD crashed in timing-driven placement** (signal 6 in OpenSTA's required-time search)
     with the first SDC, where Q entered capture registers timed from LAT. It did not recur with the
     final constraints.
+
+## The drawn slice, second pass
+
+62. **Offset +4.4 mV on the extracted slice.** The slice bench on the extracted slice read vos_mv
+    +4.39 mV at tt against the schematic's -0.54 (its latch-side gain deck, which reads LP - LN
+    before LAT, read -0.05 mV and could not see it). The StrongARM pair's A B B A fingers gave X1
+    two end columns (2.04 pF of diffusion) and X2 one shared middle column (1.14 pF), and X1's
+    Metal2 bar ran across the whole pair; equalising X1's diffusion alone in a copy of the
+    extracted netlist moved vos to +0.45 mV. Fix: the pair as two stacks of horizontal fingers
+    either side of the tail, a two-dimensional common centroid in which every drain is an outer row
+    of its own, and X1 and X2 wired as mirror images. vos_mv now reads -0.82, -0.47 and -0.96 mV
+    at tt, slow and fast against the schematic's -0.83, -0.17 and -1.39.
+
+63. **reset_diff 1.60 mV.** RST reached the VLB dummy's gate from the top only, its via stack under
+    LP's landing and PO_P's bottom plate (RST to LP 0.058 against 0.003 fF to LN). Fix: gate
+    contacts at both ends; reset_diff_mv 0.10 mV at tt.
+
+64. **EQL coupled into PO_P only** (0.73 against 0.05 fF, about 0.6 mV of offset in a netlist test).
+    Fix: the equalising switch turned so that EQL runs straight through it across both output
+    straps, a mirror stub, and Cc moved 2 um; 0.85 against 0.83 fF.
+
+65. **The first redraw read -2.87 mV.** The OUTP riser ran 0.35 um from the VSSD bus (2.46 against
+    1.48 fF to OUTN). Fix: the risers moved clear; the slice grew 2.6 um wider.
+
+66. **The first redraw failed LVS.** The tail's two outer columns were not joined. Fix: a Metal2
+    link over the tail.
+
+67. **reset_diff stays over its 0.1 mV budget.** It reads 0.104, 0.213 and 0.055 mV at tt, slow and
+    fast on the extracted slice against 0.040, 0.088 and 0.016 on the schematic. RST's Metal2
+    track couples into the front logic's delayed phases (S1DB, N3, SHORT, CONN), which moves the
+    input switches' edges against RST's mid-crossing where the bench samples; with those
+    capacitances set to zero in a copy of the extracted netlist tt reads 0.042 mV. memory_mv, the
+    row this budget serves, reads -0.024, -0.024 and -0.020 mV. Not mended: it needs RST's track
+    re-spaced through the front logic.
