@@ -107,7 +107,8 @@ def record_of_die(levels, p, seed=1, sample_rate=SAMPLE_RATE, record=RECORD, cyc
     frequency = cycles / record * sample_rate
     vh = track_hold.tracked_sine(centre, amplitude, frequency, phases, p.track_levels,
                                  p.track_tau)
-    # LAT is the last quarter of a conversion and the controller captures as it falls
+    # the controller registers the votes 3.75 ns after LAT's rise, and the vote and the Gray
+    # encoder take up to 1.25 ns of that at slow: the latches get 2.5 ns
     capture_time = 0.25 / sample_rate
     return codes_of(vh, levels, p, np.random.default_rng(seed), capture_time)
 
