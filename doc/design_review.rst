@@ -275,3 +275,131 @@ bench and corner of the schematic run that produced it.
        T15 move by -7.2 mV (tt). A run of 30 conversions at 0.02 V then 30 at 0.38 V drifted by
        0.056 mV at T15 (tt).
      - staircase tap_err_mv and exact_codes at every corner; the recorded long run.
+
+Review of the controller without capture registers
+---------------------------------------------------
+
+When the flow found the ones count too slow for the 2.5 ns between a capture at 10.0 ns and DOUT
+(design note 60), the capture registers were removed and DOUT took Q through the vote and the ones
+count at 12.5 ns. That change went to one reviewer who had no part in it, with the specification,
+the plan and the controller's source, reading and calculating by hand. Its findings, and what was
+done with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R3-1
+     - serious
+     - A comparator still deciding at 12.5 ns reaches all four DOUT registers through the ones
+       count, and each may keep the old or the new value: at slice 8 (0111 to 1000) any code can
+       be stored, at slices 4 and 12 up to 4 LSB off. One register bit a comparator kept such an
+       error to 1 LSB.
+     - The votes go through a thermometer-to-Gray encoder into a 4-bit register at 11.25 ns,
+       which Gray-to-binary conversion follows into DOUT at 12.5 ns. Each vote enters one Gray
+       bit, so a late comparator leaves one register bit in doubt and DOUT reads one of the two
+       codes next to its decision.
+     - rtl bench: the captured code at every conversion, and a late comparator at every position
+       read within one code; the model's metastability term decides such a comparator at random.
+   * - R3-2
+     - serious
+     - The controller's 0.77 mW from report_power looked too high for its registers and was not
+       split; with the transistors' 2.55 mW the macro would draw 3.3 mW.
+     - report_power now reads the routed netlist's own switching over the staircase (a zero-delay
+       Icarus run annotating every pin) and prints registers, clock tree and logic apart:
+       0.753 mW, of which registers 0.525 mW. OpenSTA adds the kit Liberty's unconditional
+       clock-pin power to the state-dependent one; without that double count the registers would
+       read about 0.24 mW less. The power row judges the transistors alone, as the specification
+       states it; the controller's figure is reported beside it in the README and the datasheet.
+     - flow.power_mw (no row); staircase.power_mw (power row).
+   * - R3-3
+     - moderate
+     - At 150 MS/s LAT rises at 5.0 ns and DOUT is clocked at 8.33 ns; the flow timed 400 MHz
+       only, while the staircase's controller has no delay, so code_150msps could print met where
+       the controller fails.
+     - The flow also times 600 MHz and prints its slacks: setup -0.454 ns at slow (Q into the
+       capture) and +0.320 ns at fast. The controller does not close 150 MS/s at the kit's slow
+       Liberty corner; the README says so beside code_150msps, a stretch row.
+     - flow bench (the 600 MHz slacks, printed without a row).
+   * - R3-4
+     - moderate
+     - Q, launched by LAT and captured later, was not constrained as that path: hold checked at the
+       wrong edge could add delay cells on Q; the input delay left out LAT's register and drivers.
+     - Q is constrained from the edge that launches LAT to the capture at 11.25 ns, its hold
+       checked at the falling edge before LAT; the input delay is LAT's clock-to-output, the phase
+       drivers and LAT to Q measured on the extracted slice at slow and fast
+       (benches/lat_to_q.toml), with Q's edges from that run.
+     - flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast.
+   * - R3-5
+     - moderate
+     - A PMOS-input StrongARM resets its outputs low, which would set both SR latch outputs high
+       through LAT low.
+     - None needed: the StrongARM is NMOS-input, its outputs precharge high, which the NAND SR
+       latch ignores.
+     - staircase and levels at every corner (Q read through LAT low).
+   * - R3-6
+     - minor
+     - Q now drives the vote gates and a wire to the controller, not one flop.
+     - 10 fF of wire on each Q in the core and in every deck that holds a latch; the flow takes
+       Q's edges from the transistor run.
+     - staircase; flow.
+   * - R3-7
+     - minor
+     - Q may glitch at the next LAT when the decision reverses at a small input.
+     - None needed for timing: the capture at 11.25 ns lies 6.25 ns before the next LAT.
+     - rtl bench (capture timing).
+   * - R3-8
+     - minor
+     - The SR latches have no reset.
+     - None in the logic: the first capture follows the first LAT after reset, and DCLK rises only
+       after it.
+     - rtl reset test: no unknown output at any clock edge during and after reset.
+   * - R3-9
+     - minor
+     - The plan still describes a capture at 10.0 ns.
+     - The README, the datasheet and design note 60 describe the Gray capture at 11.25 ns.
+     - this table.
+
+Review of the drawn slice
+-------------------------
+
+The extracted slice was simulated in the benches that hold slices before the layout was taken as
+done; the findings below came from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L-1
+     - serious
+     - The slice bench read a systematic offset of +4.39 mV on the extracted slice against
+       -0.54 mV on the schematic (own row systematic_offset, +-2 mV): the StrongARM pair's drain
+       diffusions and wiring were unequal.
+     - A two-dimensional common-centroid pair in which both drains are outer rows, X1 and X2 wired
+       as mirror images, RST into the VLB dummy from both ends, EQL balanced across the outputs
+       (design notes 62 to 66).
+     - own row systematic_offset and memory on the extracted slice at every corner; offset_sigma.
+   * - L-2
+     - moderate
+     - reset_diff_mv reads 0.10 to 0.21 mV on the extracted slice against its 0.1 mV budget.
+     - None yet: RST's track couples into the front logic's delayed phases (design note 67); the
+       memory row it serves reads within 0.03 mV.
+     - slice bench reset_diff_mv (no row); own row memory.
+   * - L-3
+     - moderate
+     - Magic's extraction splits every finger into a device: the core simulated a third slower,
+       and the headroom bench's device probes named nothing.
+     - The project's extraction is signoff's own with parallel fingers merged
+       (layout/merge_fingers.py); the headroom bench finds the preamp's devices by connection.
+     - tests/test_merge_fingers.py, tests/test_headroom.py; preamp_saturation on the extracted
+       slice.
