@@ -37,15 +37,18 @@ XLAD top t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vssa himara_ladder
 
 * Each slice compares its own held input with its own fixed tap at k x 25 mV, so that the
 * difference at LAT is set exactly. The sign alternates every conversion, so Q changes in each.
-* slices 11 to 15: 2 mV; slices 7 to 10: 10 mV; slices 1 to 6: the window's ends (0 and 0.4 V)
+* slices 11 to 15: 6 mV; slices 7 to 10: 10 mV; slices 1 to 6: the window's ends (0 and 0.4 V)
+* The extracted slice trips 3 to 4 mV above its tap at slow and 5 to 6 mV above it at fast, so
+* 2 mV never flips it; with 6 mV one of the two decisions is within 3 mV of the trip point.
 .subckt probe vh tap vbp vlb rst eq lat q vdda vssa vddd vssd level=0.2 lo=0.198 hi=0.202
 vtap tapsrc 0 {level}
 rtap tapsrc tap 100
 vvh vhsrc 0 pwl(0 {lo} 10.1n {lo} 10.2n {hi} 20.1n {hi} 20.2n {lo} 30.1n {lo} 30.2n {hi})
 rvh vhsrc vh 100
 xs vh tap vbp vlb rst eq lat q qb vdda vssa vddd vssd himara_slice
-* the controller's input pin
-cq q vssd 5f
+* Q's wire to the controller, as in the core, and the controller's input pin
+cwire q vssd 10f
+cpin q vssd 5f
 .ends
 X1  vh1  tap1  vbp vlb rst eq lat q1  vdda vssa vddd vssd probe level=0.025 lo=0.0 hi=0.4
 X2  vh2  tap2  vbp vlb rst eq lat q2  vdda vssa vddd vssd probe level=0.050 lo=0.0 hi=0.4
@@ -57,11 +60,11 @@ X7  vh7  tap7  vbp vlb rst eq lat q7  vdda vssa vddd vssd probe level=0.175 lo=0
 X8  vh8  tap8  vbp vlb rst eq lat q8  vdda vssa vddd vssd probe level=0.200 lo=0.190 hi=0.210
 X9  vh9  tap9  vbp vlb rst eq lat q9  vdda vssa vddd vssd probe level=0.225 lo=0.215 hi=0.235
 X10 vh10 tap10 vbp vlb rst eq lat q10 vdda vssa vddd vssd probe level=0.250 lo=0.240 hi=0.260
-X11 vh11 tap11 vbp vlb rst eq lat q11 vdda vssa vddd vssd probe level=0.275 lo=0.273 hi=0.277
-X12 vh12 tap12 vbp vlb rst eq lat q12 vdda vssa vddd vssd probe level=0.300 lo=0.298 hi=0.302
-X13 vh13 tap13 vbp vlb rst eq lat q13 vdda vssa vddd vssd probe level=0.325 lo=0.323 hi=0.327
-X14 vh14 tap14 vbp vlb rst eq lat q14 vdda vssa vddd vssd probe level=0.350 lo=0.348 hi=0.352
-X15 vh15 tap15 vbp vlb rst eq lat q15 vdda vssa vddd vssd probe level=0.375 lo=0.373 hi=0.377
+X11 vh11 tap11 vbp vlb rst eq lat q11 vdda vssa vddd vssd probe level=0.275 lo=0.269 hi=0.281
+X12 vh12 tap12 vbp vlb rst eq lat q12 vdda vssa vddd vssd probe level=0.300 lo=0.294 hi=0.306
+X13 vh13 tap13 vbp vlb rst eq lat q13 vdda vssa vddd vssd probe level=0.325 lo=0.319 hi=0.331
+X14 vh14 tap14 vbp vlb rst eq lat q14 vdda vssa vddd vssd probe level=0.350 lo=0.344 hi=0.356
+X15 vh15 tap15 vbp vlb rst eq lat q15 vdda vssa vddd vssd probe level=0.375 lo=0.369 hi=0.381
 
 .control
 save vddd lat_i lat q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
@@ -69,6 +72,8 @@ tran 20p 40n
 
 let vd = v(vddd)
 let qhalf = vd[0] / 2
+let qlow = vd[0] * 0.2
+let qhigh = vd[0] * 0.8
 
 * conversions 1 to 3 (the SR latches start from no known state); a missing edge fails the run
 let small_max = -1
@@ -76,6 +81,8 @@ let mid_max = -1
 let large_max = -1
 let all_min = 1
 let drive_max = -1
+let edge_max = -1
+let edge_min = 1
 let c = 2
 while c le 4
   let tl = -1
@@ -95,11 +102,25 @@ while c le 4
       echo "Error: slice $&k did not decide in conversion $&c"
       quit 1
     end
-    if tq gt (tl + 2.5n)
+    if tq gt (tl + 3.75n)
       echo "Error: slice $&k decided after the capture in conversion $&c"
       quit 1
     end
     let dq = tq - tl
+
+    * Q's edge from 20 to 80 % of VDDD, the thresholds of the kit's Liberty
+    let t20 = -1
+    let t80 = -1
+    meas tran t20 when v(q$&k) = $&qlow cross = 1 from = $&tl
+    meas tran t80 when v(q$&k) = $&qhigh cross = 1 from = $&tl
+    if (t20 lt 0) or (t80 lt 0)
+      echo "Error: slice $&k has no whole edge in conversion $&c"
+      quit 1
+    end
+    let edge = abs(t80 - t20)
+    let edge_max = max(edge_max, edge)
+    let edge_min = min(edge_min, edge)
+
     let all_min = min(all_min, dq)
     if k ge 11
       let small_max = max(small_max, dq)
@@ -120,6 +141,9 @@ let lat_to_q_10mv_ns = mid_max * 1e9
 let lat_to_q_full_ns = large_max * 1e9
 let lat_to_q_min_ns = all_min * 1e9
 let lat_drive_ns = drive_max * 1e9
+let q_edge_max_ns = edge_max * 1e9
+let q_edge_min_ns = edge_min * 1e9
 print lat_to_q_max_ns lat_to_q_10mv_ns lat_to_q_full_ns lat_to_q_min_ns lat_drive_ns
+print q_edge_max_ns q_edge_min_ns
 .endc
 .end
