@@ -22,7 +22,7 @@ module himara_ctrl (
   end
   assign rn = rsync[1];
 
-  // bubble correction and ones count, with t[0] = 1 and t[16] = 0
+  // bubble correction, with t[0] = 1 and t[16] = 0
   function automatic logic [15:1] majority3(input logic [15:1] q_in);
     logic [16:0] t;
     logic [15:1] c;
@@ -32,12 +32,22 @@ module himara_ctrl (
     majority3 = c;
   endfunction
 
-  function automatic logic [3:0] ones(input logic [15:1] c);
-    logic [3:0] n;
-    n = 4'd0;
-    for (int k = 1; k <= 15; k++)
-      n = n + {3'd0, c[k]};
-    ones = n;
+  // Each vote enters one Gray bit, so a comparator still deciding at the capture leaves one
+  // captured bit in doubt and the code within one LSB of either outcome.
+  function automatic logic [3:0] gray(input logic [15:1] c);
+    logic [3:0] g;
+    g[3] = c[8];
+    g[2] = c[4] & ~c[12];
+    g[1] = (c[2] & ~c[6]) | (c[10] & ~c[14]);
+    g[0] = (c[1] & ~c[3]) | (c[5] & ~c[7]) | (c[9] & ~c[11]) | (c[13] & ~c[15]);
+    gray = g;
+  endfunction
+
+  function automatic logic [3:0] binary(input logic [3:0] g);
+    logic [3:0] b;
+    b[3] = g[3];
+    for (int k = 2; k >= 0; k--) b[k] = b[k+1] ^ g[k];
+    binary = b;
   endfunction
 
   // At a rising edge ph still holds the clock period that ends there (0 to 3 within a
@@ -46,6 +56,7 @@ module himara_ctrl (
   logic [1:0]  ph;
   logic        decided;  // the comparators have decided since reset
   logic        vld;      // dout holds a conversion's code
+  logic [3:0]  captured; // Gray code of the votes
 
   always_ff @(posedge clk or negedge rn) begin
     if (!rn) begin
@@ -63,13 +74,9 @@ module himara_ctrl (
       rst <= (ph == 2'd3);                    // high in period 0
       lat <= (ph == 2'd2);                    // high in period 3
       if (lat) decided <= 1'b1;
-      // Q goes through the vote and the ones count straight into DOUT at 12.5 ns. The SR latches
-      // hold it from LAT to Q after LAT's rise until the next LAT, and the vote and count need
-      // about 2.3 ns at the kit's slow Liberty corner, more than a capture at 10.0 ns leaves them.
-      if (ph == 2'd0 && decided) begin
-        dout <= ones(majority3(q));
-        vld  <= 1'b1;
-      end
+      // captured changes only at 11.25 ns, so DOUT changes only at 12.5 ns
+      dout <= binary(captured);
+      if (ph == 2'd0 && decided) vld <= 1'b1;
       dclk <= vld && ((ph == 2'd1) || (ph == 2'd2));  // high in periods 2, 3
     end
   end
@@ -78,8 +85,13 @@ module himara_ctrl (
   logic eq_n;           // high 8.75 - 11.25 ns
 
   always_ff @(negedge clk or negedge rn) begin
-    if (!rn) eq_n <= 1'b0;
-    else     eq_n <= lat;                     // 8.75 ns
+    if (!rn) begin
+      eq_n     <= 1'b0;
+      captured <= 4'd0;
+    end else begin
+      eq_n <= lat;                            // 8.75 ns
+      if (eq_n) captured <= gray(majority3(q));  // 11.25 ns, the edge that ends eq_n
+    end
   end
 
   // eq rises with lat's fall and falls 1.25 ns later; each slice holds its own equalizer on until

@@ -117,6 +117,15 @@ module himara_ctrl_reset_tb;
     rstn = 1'b1;
     #(6 * Conversion);
 
+    // asserted between the capture at 11.25 ns and DOUT's register at 12.5 ns
+    @(negedge lat);
+    @(negedge clk);
+    #(300);
+    rstn = 1'b0;
+    #(2 * Period);
+    rstn = 1'b1;
+    #(6 * Conversion);
+
     if (reset_samples == 0) reset_failures++;
     $display("samples = %0d", samples);
     $display("reset_samples = %0d", reset_samples);

@@ -14,11 +14,15 @@ module himara_ctrl_tb;
   localparam int LatToQMin = 320;
   localparam int LatToQMax = 1100;
 
+  // a comparator still deciding at both the capture and DOUT's register
+  localparam int LateDecision = 6000;
+
   // output timing, from a conversion's start
   localparam int TrkFall = 5000;
   localparam int RstFall = 2500;
   localparam int LatRise = 7500;
   localparam int EqFall = 1250;
+  localparam int Capture = 11250;
   localparam int DoutChange = 12500;
   localparam int DclkRise = 15000;
   localparam int DclkFall = 20000;
@@ -49,6 +53,8 @@ module himara_ctrl_tb;
   int count = 0;
   int level[Capacity];
   logic [15:1] bubble[Capacity];
+  int late[Capacity];
+  logic settled[Capacity];
   int expected[Capacity];
   int reads[Capacity];
 
@@ -65,16 +71,36 @@ module himara_ctrl_tb;
     return word;
   endfunction
 
-  function automatic int code_of(input logic [15:1] word);
+  // a vote of three on the thermometer, then Gray bit j set wherever a vote at 2^j (4m + 1) is
+  // one and the vote 2^(j+1) above it is zero
+  function automatic logic [3:0] gray_of(input logic [15:1] word);
     logic [16:0] line;
-    int votes, code;
+    logic [15:1] vote;
+    logic [3:0] gray;
+    int top;
     line[0] = 1'b1;
     line[16] = 1'b0;
     for (int k = 1; k <= 15; k++) line[k] = word[k];
+    for (int k = 1; k <= 15; k++) vote[k] = int'(line[k-1]) + int'(line[k]) + int'(line[k+1]) >= 2;
+    gray = '0;
+    for (int j = 0; j < 4; j++)
+      for (int k = 1 << j; k <= 15; k += 4 << j) begin
+        top = k + (2 << j);
+        if (vote[k] && (top > 15 || !vote[top])) gray[j] = 1'b1;
+      end
+    return gray;
+  endfunction
+
+  function automatic int code_of(input logic [15:1] word);
+    logic [3:0] gray;
+    logic bit_value;
+    int code;
+    gray = gray_of(word);
+    bit_value = 1'b0;
     code = 0;
-    for (int k = 1; k <= 15; k++) begin
-      votes = int'(line[k-1]) + int'(line[k]) + int'(line[k+1]);
-      if (votes >= 2) code++;
+    for (int j = 3; j >= 0; j--) begin
+      bit_value = bit_value ^ gray[j];
+      if (bit_value) code += 1 << j;
     end
     return code;
   endfunction
@@ -89,9 +115,22 @@ module himara_ctrl_tb;
   task automatic add(input int level_uv, input logic [15:1] flips);
     level[count] = level_uv;
     bubble[count] = flips;
+    late[count] = 0;
     expected[count] = code_of(thermometer(level_uv) ^ flips);
     reads[count] = 0;
     count++;
+  endtask
+
+  // Comparator k decides late. The bench settles the captured bit it leaves unknown as a
+  // metastable register would, to the bit that the comparator's decision `settles_to` gives.
+  task automatic add_late(input int level_uv, input int k, input logic settles_to);
+    logic [15:1] word;
+    add(level_uv, '0);
+    late[count-1] = k;
+    settled[count-1] = settles_to;
+    word = thermometer(level_uv);
+    word[k] = settles_to;
+    expected[count-1] = code_of(word);
   endtask
 
   // an isolated bubble must be voted away: the reference model must then give the ideal code
@@ -108,6 +147,11 @@ module himara_ctrl_tb;
   task automatic build_sequence;
     int seed, value;
     logic [15:1] flips;
+
+    // the reference model on every clean thermometer
+    for (int n = 0; n <= 15; n++)
+      if (code_of(thermometer(n * Lsb + Lsb / 2)) != n)
+        fail($sformatf("reference model: %0d ones give %0d", n, code_of(thermometer(n * Lsb + Lsb / 2))));
 
     // staircase of 32 levels (i + 0.5) x 12.5 mV, then jumps between low, middle and high
     for (int i = 0; i < 32; i++) add(6250 + 12500 * i, '0);
@@ -143,6 +187,12 @@ module himara_ctrl_tb;
     add(312500, 15'b000000000011000);
     add(62500, 15'b000110000000000);
 
+    // the comparator at the thermometer's edge late, settling either way
+    for (int k = 1; k <= 15; k++) begin
+      add_late(k * Lsb + 1000, k, 1'b0);
+      add_late(k * Lsb - 1000, k, 1'b1);
+    end
+
     // random levels over the window and a little beyond, some with one random flip
     seed = 20261;
     for (int i = 0; i < 64; i++) begin
@@ -171,12 +221,58 @@ module himara_ctrl_tb;
 
   always @(posedge lat) begin : comparators
     logic [15:1] decision;
+    int slow_one;
     decision = thermometer(held_uv);
-    if (held_index >= 0 && held_index < count) decision = decision ^ bubble[held_index];
+    slow_one = 0;
+    if (held_index >= 0 && held_index < count) begin
+      decision = decision ^ bubble[held_index];
+      slow_one = late[held_index];
+    end
     #(LatToQMin);
-    for (int k = 1; k <= 15; k++) if (q[k] !== decision[k]) q[k] = 1'bx;
+    for (int k = 1; k <= 15; k++) if (q[k] !== decision[k] || k == slow_one) q[k] = 1'bx;
     #(LatToQMax - LatToQMin);
-    q = decision;
+    for (int k = 1; k <= 15; k++) if (k != slow_one) q[k] = decision[k];
+    if (slow_one > 0) begin
+      #(LateDecision - LatToQMax);
+      q[slow_one] = decision[slow_one];
+    end
+  end
+
+  // The captured Gray code against the model's, 1 ps after the capture. A late comparator may
+  // leave only the one bit unknown in which its two outcomes differ; the bench then settles it.
+  always @(negedge clk) begin : capture
+    int t, n, unknown;
+    logic [15:1] word;
+    logic [3:0] low, high, settled_gray;
+    t = $time;
+    if (start < 0 || t < start + Capture || (t - start - Capture) % Conversion != 0) disable capture;
+    n = (t - start - Capture) / Conversion;
+    if (n >= count) disable capture;
+    #1;
+    word = thermometer(level[n]) ^ bubble[n];
+    if (late[n] == 0) begin
+      if (dut.captured !== gray_of(word))
+        fail($sformatf("captured %b for conversion %0d (%0d uV), expected %b", dut.captured, n,
+                       level[n], gray_of(word)));
+      disable capture;
+    end
+    word[late[n]] = 1'b0;
+    low = gray_of(word);
+    word[late[n]] = 1'b1;
+    high = gray_of(word);
+    unknown = 0;
+    for (int j = 0; j < 4; j++) begin
+      if (dut.captured[j] !== 1'b0 && dut.captured[j] !== 1'b1) unknown++;
+      else if (low[j] != high[j] || dut.captured[j] !== low[j])
+        fail($sformatf("captured %b with comparator %0d late, expected %b or %b", dut.captured,
+                       late[n], low, high));
+    end
+    if (unknown != 1)
+      fail($sformatf("captured %b with comparator %0d late: %0d bits unknown", dut.captured,
+                     late[n], unknown));
+    settled_gray = settled[n] ? high : low;
+    force dut.captured = settled_gray;
+    #1 release dut.captured;
   end
 
   // expected outputs: {trk, rst, lat, eq}; the reset state holds until the first conversion
@@ -286,20 +382,6 @@ module himara_ctrl_tb;
   always @(negedge dclk)
     if (dclk_rose >= 0 && $time - dclk_rose != DclkFall - DclkRise)
       fail($sformatf("DCLK high for %0d ps", $time - dclk_rose));
-
-  // +activity=FILE dumps the staircase and its jumps for the flow's power report, and ends the
-  // run there: OpenSTA's VCD reader takes no $dumpoff.
-  string activity;
-  initial
-    if ($value$plusargs("activity=%s", activity)) begin
-      wait (start >= 0);
-      $dumpfile(activity);
-      $dumpvars(0, dut);
-      #(40 * Conversion);
-      $dumpflush;
-      $display("activity = %0d conversions", 40);
-      $finish;
-    end
 
   initial begin
     build_sequence();
