@@ -14,16 +14,6 @@ if [ ! -f "${FLOW_HOME:-}/Makefile" ]; then
 fi
 export PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2"
 
-# the staircase's activity for the power report
-iverilog -g2012 -o "$out/activity.vvp" "$root/tb/himara_ctrl_tb.sv" "$root/rtl/himara_ctrl.sv"
-log="$out/activity.log"
-(cd "$out" && vvp -n activity.vvp "+activity=$out/activity.vcd") > "$log"
-if ! grep -q '^activity = 40 conversions$' "$log" || grep -q '^FAIL' "$log"; then
-  cat "$log"
-  echo "the activity run failed"
-  exit 1
-fi
-
 # synthesis, floorplan, placement, clock tree and routing, from scratch
 rm -rf "$out/orfs"
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out/orfs" \
@@ -33,19 +23,38 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out/o
   exit 1
 fi
 
-# timing at each Liberty corner, power at typical
+# timing at each Liberty corner, at 400 MHz and at 600 MHz
 export HIMARA_RESULTS="$out/orfs/results/ihp-sg13g2/himara_ctrl/base"
 export HIMARA_REPORTS="$out/orfs/reports/ihp-sg13g2/himara_ctrl/base"
 export HIMARA_SDC="$root/flow/himara_ctrl.sdc"
 export HIMARA_ACTIVITY="$out/activity.vcd"
 export HIMARA_OUT="$out"
-for corner in slow fast typ; do
-  rm -f "$out/$corner.txt"
-  if ! HIMARA_CORNER=$corner openroad -no_init -exit "$root/flow/report.tcl" \
-      > "$out/$corner.log" 2>&1 || [ ! -s "$out/$corner.txt" ]; then
-    tail -n 20 "$out/$corner.log"
-    echo "timing at $corner failed; its log is $out/$corner.log"
+report() {
+  local name=$1
+  rm -f "$out/$name.txt"
+  if ! openroad -no_init -exit "$root/flow/report.tcl" > "$out/$name.log" 2>&1 || [ ! -s "$out/$name.txt" ]; then
+    tail -n 20 "$out/$name.log"
+    echo "the report $name failed; its log is $out/$name.log"
     exit 1
   fi
-done
-cat "$out/slow.txt" "$out/fast.txt" "$out/typ.txt"
+}
+HIMARA_CORNER=slow report slow
+HIMARA_CORNER=fast report fast
+HIMARA_CORNER=slow HIMARA_PERIOD=1.666667 report slow_600mhz
+HIMARA_CORNER=fast HIMARA_PERIOD=1.666667 report fast_600mhz
+
+# The routed netlist over the staircase in Icarus, for the power report. The kit's Verilog models
+# use specify paths that Icarus rejects, so each cell is modelled from its Liberty function.
+yosys -q -p "read_liberty -ignore_miss_func $PLATFORM_DIR/lib/sg13g2_stdcell_typ_1p20V_25C.lib; write_verilog -noattr $out/cells.v"
+iverilog -g2012 -o "$out/activity.vvp" "$root/tb/himara_ctrl_activity_tb.sv" "$out/himara_ctrl.v" "$out/cells.v"
+log="$out/activity.log"
+(cd "$out" && vvp -n activity.vvp "+activity=$out/activity.vcd") > "$log"
+if ! grep -q '^conversions = 40$' "$log" || ! grep -q '^wrong_codes = 0$' "$log"; then
+  cat "$log"
+  echo "the routed netlist's activity run failed"
+  exit 1
+fi
+
+# power at typical
+HIMARA_CORNER=typ report typ
+cat "$out/slow.txt" "$out/fast.txt" "$out/slow_600mhz.txt" "$out/fast_600mhz.txt" "$out/typ.txt"
