@@ -6,10 +6,10 @@ set derate_pct 5
 
 # LAT to Q from the controller's LAT pin to Q, both at half VDDD: the phase drivers, a StrongARM
 # and its SR latch, with Q's 10 fF wire and the controller's pin. From `make lat-to-q`
-# (benches/lat_to_q.sp on the extracted slice, 15 slices on the LAT line): most 1.124 ns at slow
-# and 0.713 ns at fast with 6 mV at a slice's input, least 0.600 ns at slow and 0.337 ns at fast
-# with the window's ends. Q's edge from 20 to 80 % of VDDD in the same runs: 0.200 to 0.284 ns at
-# slow, 0.109 to 0.138 ns at fast.
+# (benches/lat_to_q.sp of commit 2faa45f, the extracted slice, 15 slices on the LAT line): most
+# 1.124 ns at slow and 0.713 ns at fast with 6 mV at a slice's input, least 0.600 ns at slow and
+# 0.337 ns at fast with the window's ends. Q's edge from 20 to 80 % of VDDD in the same runs:
+# 0.200 to 0.284 ns at slow, 0.109 to 0.138 ns at fast.
 set lat_to_q {slow {1.13 0.60} fast {0.72 0.33}}
 set q_edge {slow {0.29 0.20} fast {0.14 0.10}}
 if {[info exists ::timing_corner]} {

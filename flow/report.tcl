@@ -49,7 +49,8 @@ if {$corner eq "typ"} {
 
   # groups: total, sequential, combinational, clock, each internal, switching, leakage, total
   set power [sta::design_power [sta::cmd_scene]]
-  foreach {name index} {power_mw 3 power_register_mw 7 power_combinational_mw 11 power_clock_mw 15} {
+  set groups {power_mw 3 power_register_mw 7 power_combinational_mw 11 power_clock_mw 15}
+  foreach {name index} $groups {
     puts $figures "$name = [format %.4f [expr {[lindex $power $index] * 1000.0}]]"
   }
 } else {

@@ -32,7 +32,8 @@ export HIMARA_OUT="$out"
 report() {
   local name=$1
   rm -f "$out/$name.txt"
-  if ! openroad -no_init -exit "$root/flow/report.tcl" > "$out/$name.log" 2>&1 || [ ! -s "$out/$name.txt" ]; then
+  if ! openroad -no_init -exit "$root/flow/report.tcl" > "$out/$name.log" 2>&1 ||
+      [ ! -s "$out/$name.txt" ]; then
     tail -n 20 "$out/$name.log"
     echo "the report $name failed; its log is $out/$name.log"
     exit 1
@@ -45,8 +46,10 @@ HIMARA_CORNER=fast HIMARA_PERIOD=1.666667 report fast_600mhz
 
 # The routed netlist over the staircase in Icarus, for the power report. The kit's Verilog models
 # use specify paths that Icarus rejects, so each cell is modelled from its Liberty function.
-yosys -q -p "read_liberty -ignore_miss_func $PLATFORM_DIR/lib/sg13g2_stdcell_typ_1p20V_25C.lib; write_verilog -noattr $out/cells.v"
-iverilog -g2012 -o "$out/activity.vvp" "$root/tb/himara_ctrl_activity_tb.sv" "$out/himara_ctrl.v" "$out/cells.v"
+typical="$PLATFORM_DIR/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+yosys -q -p "read_liberty -ignore_miss_func $typical; write_verilog -noattr $out/cells.v"
+iverilog -g2012 -o "$out/activity.vvp" "$root/tb/himara_ctrl_activity_tb.sv" "$out/himara_ctrl.v" \
+  "$out/cells.v"
 log="$out/activity.log"
 (cd "$out" && vvp -n activity.vvp "+activity=$out/activity.vcd") > "$log"
 if ! grep -q '^conversions = 40$' "$log" || ! grep -q '^wrong_codes = 0$' "$log"; then
@@ -57,4 +60,4 @@ fi
 
 # power at typical
 HIMARA_CORNER=typ report typ
-cat "$out/slow.txt" "$out/fast.txt" "$out/slow_600mhz.txt" "$out/fast_600mhz.txt" "$out/typ.txt"
+cat "$out"/{slow,fast,slow_600mhz,fast_600mhz,typ}.txt

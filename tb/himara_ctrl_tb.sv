@@ -149,9 +149,10 @@ module himara_ctrl_tb;
     logic [15:1] flips;
 
     // the reference model on every clean thermometer
-    for (int n = 0; n <= 15; n++)
-      if (code_of(thermometer(n * Lsb + Lsb / 2)) != n)
-        fail($sformatf("reference model: %0d ones give %0d", n, code_of(thermometer(n * Lsb + Lsb / 2))));
+    for (int n = 0; n <= 15; n++) begin
+      value = code_of(thermometer(n * Lsb + Lsb / 2));
+      if (value != n) fail($sformatf("reference model: %0d ones give %0d", n, value));
+    end
 
     // staircase of 32 levels (i + 0.5) x 12.5 mV, then jumps between low, middle and high
     for (int i = 0; i < 32; i++) add(6250 + 12500 * i, '0);
@@ -221,20 +222,20 @@ module himara_ctrl_tb;
 
   always @(posedge lat) begin : comparators
     logic [15:1] decision;
-    int slow_one;
+    int late_one;
     decision = thermometer(held_uv);
-    slow_one = 0;
+    late_one = 0;
     if (held_index >= 0 && held_index < count) begin
       decision = decision ^ bubble[held_index];
-      slow_one = late[held_index];
+      late_one = late[held_index];
     end
     #(LatToQMin);
-    for (int k = 1; k <= 15; k++) if (q[k] !== decision[k] || k == slow_one) q[k] = 1'bx;
+    for (int k = 1; k <= 15; k++) if (q[k] !== decision[k] || k == late_one) q[k] = 1'bx;
     #(LatToQMax - LatToQMin);
-    for (int k = 1; k <= 15; k++) if (k != slow_one) q[k] = decision[k];
-    if (slow_one > 0) begin
+    for (int k = 1; k <= 15; k++) if (k != late_one) q[k] = decision[k];
+    if (late_one > 0) begin
       #(LateDecision - LatToQMax);
-      q[slow_one] = decision[slow_one];
+      q[late_one] = decision[late_one];
     end
   end
 
@@ -245,7 +246,8 @@ module himara_ctrl_tb;
     logic [15:1] word;
     logic [3:0] low, high, settled_gray;
     t = $time;
-    if (start < 0 || t < start + Capture || (t - start - Capture) % Conversion != 0) disable capture;
+    if (start < 0 || t < start + Capture) disable capture;
+    if ((t - start - Capture) % Conversion != 0) disable capture;
     n = (t - start - Capture) / Conversion;
     if (n >= count) disable capture;
     #1;
