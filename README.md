@@ -15,7 +15,7 @@ trim DAC and a SystemVerilog controller complete it.
  TRIM[4:0]     | VBP (tail bias) ------------> slice 1   slice 2  ...  slice 15
                +-> himara_vlb -- VLB --------->   | Q1      | Q2        | Q15
  CLK -> himara_phases (clock buffer, drivers) <-> himara_ctrl (SystemVerilog)
-          TRK/TRKB RST LAT EQ -> T/H, slices        majority of 3, ones count -> DOUT[3:0], DCLK
+          TRK/TRKB RST LAT EQ -> T/H, slices        majority of 3, Gray capture -> DOUT[3:0], DCLK
 
  slice k = himara_front (switch logic, SHORT / CONNECT, PMOS preamp with rppd loads and EQ switch)
            -> 2 x Cc -> reset switches to VLB -> StrongARM -> SR latch -> Qk
@@ -24,11 +24,14 @@ trim DAC and a SystemVerilog controller complete it.
 One conversion is four periods of the 400 MHz clock: TRK 0 to 5.0 ns (the fall samples), RST 0 to
 2.5 ns (offset storage), release 2.5 to 5.0 ns (inside each slice: reset switches open, then SHORT,
 then CONNECT), LAT 7.5 to 10 ns, EQ from LAT's fall at 10.0 ns to 11.25 ns, held by each slice
-until its SHORT switch has closed, DOUT at 12.5 ns and DCLK rising at 15.0 ns. DOUT registers Q
-through the majority vote and the ones count, and the SR latches hold Q from their decision until
-the next LAT. Latency from the sampling instant to DOUT is 7.5 ns. While RSTN is low the
-controller holds RST and TRK high and LAT and EQ low, so the comparators idle in offset storage
-with VH tracking, and every node has a DC path.
+until its SHORT switch has closed, DOUT at 12.5 ns and DCLK rising at 15.0 ns. The SR latches hold
+Q from their decision until the next LAT. The controller takes a majority of 3 on Q, registers the
+votes as a 4-bit Gray code at 11.25 ns and converts that code to binary into DOUT at 12.5 ns. Each
+vote enters one Gray bit, so a comparator still deciding at 11.25 ns leaves one register bit in
+doubt, and DOUT reads one of the two adjacent codes that its decision would give. Latency from the
+sampling instant to DOUT is 7.5 ns. While RSTN is low the controller holds RST and TRK high and LAT
+and EQ low, so the comparators idle in offset storage with VH tracking, and every node has a DC
+path.
 
 ## Results
 
@@ -60,16 +63,25 @@ doc/design_notes.md says what was tried.
 | sndr, sndr_stretch, model_agreement | levels (model) | all | the model is not built | open |
 | logic_bench (0 checks) | rtl.failures | - (logic) | 0 | met (logic runs) |
 | logic_reset (0 bits) | rtl.unknown_outputs | - (logic) | 0 | met (logic runs) |
-| flow_setup_slow, flow_hold_slow (>= 0 ns) | flow.setup_slack_slow_ns, hold_slack_slow_ns | kit's slow Liberty | 0.278, 0.340 ns | met (logic runs) |
-| flow_setup_fast, flow_hold_fast (>= 0 ns) | flow.setup_slack_fast_ns, hold_slack_fast_ns | kit's fast Liberty | 0.811, 0.115 ns | met (logic runs) |
+| flow_setup_slow, flow_hold_slow (>= 0 ns) | flow.setup_slack_slow_ns, hold_slack_slow_ns | kit's slow Liberty | 0.068, 0.347 ns | met (logic runs) |
+| flow_setup_fast, flow_hold_fast (>= 0 ns) | flow.setup_slack_fast_ns, hold_slack_fast_ns | kit's fast Liberty | 0.737, 0.118 ns | met (logic runs) |
 | flow_derate (>= 5 %), flow_violations (0) | flow.derate_pct, flow.violations | - | 5 %, 0 | met (logic runs) |
 
 The rows marked logic runs come from `signoff sim signoff/himara.toml rtl --corner tt --samples 0`
-and the same for flow, on the design of this README's commit, not from the CI run. The flow bench
-also printed the controller's power, flow.power_mw = 0.770 mW, from report_power at the typical
-Liberty corner (1.2 V, 25 C) at 400 MHz with the staircase's activity on the controller's ports
-(the self-checking bench's first 40 conversions) and OpenSTA's propagation inside. Most of it is
-the clock: 0.368 mW in the 15 registers and 0.127 mW in the clock tree.
+and the same for flow, on the design of this README's commit, not from the CI run. The worst setup
+path at slow is the Gray to binary conversion, which has the half period from 11.25 to 12.5 ns.
+The comparator outputs reach the capture with 0.796 ns to spare. At 600 MHz the flow bench printed
+setup slacks of -0.454 ns at slow (Q into the capture) and +0.320 ns at fast, with hold slacks of
+0.347 and 0.118 ns, so the controller does not close 150 MS/s at the kit's slow Liberty corner.
+
+The flow bench also printed the controller's power from report_power at the typical Liberty
+corner (1.2 V, 25 C) at 400 MHz, every pin annotated from a zero-delay Icarus run of the routed
+netlist over the staircase and its jumps: flow.power_mw = 0.753 mW, of which the 19 registers
+take 0.525 mW, the clock tree 0.163 mW and the logic 0.064 mW. OpenSTA adds the kit Liberty's
+unconditional clock-pin power of each register to its state-dependent one. An idle register of the
+earlier controller read 25.5 uW, and 12.8 uW in a scratch report_power with the unconditional group
+taken out of a copy of the Liberty, so the registers' share would be about 0.24 mW lower without
+that double count.
 
 Figures without a row, from the CI run: the trim routine chose code 17 at tt, 8 at slow and 26 at
 fast without mismatch; staircase.tap_err_mv (the largest deviation of any tap from its DC value at
@@ -102,7 +114,7 @@ machine it would take about 110 minutes of CI's 120; it stands in signoff/pendin
 | headroom | 1 | 0.16 | 0.2 |
 
 The two logic benches were not in that CI run. Timed with `time` on their `signoff sim` runs, rtl
-takes 0.04 CPU-minutes a run and flow 2.3 (one OpenROAD thread), each run once.
+takes 0.04 CPU-minutes a run and flow 1.7 (one OpenROAD thread), each run once.
 
 ### Crossings
 
