@@ -34,9 +34,9 @@ T {sinks 2 uA from MB} 20 275 0 0 0.2 0.2 {}
 T {diode 1/8 um at 2 uA: VC = VDDA - VSG(MB) splits
 the headroom evenly at slow, code 31: 0.28 V for
 the unit mirror, 0.29 V for the cascode, 10 mV for the switch} 20 75 0 0 0.2 0.2 {}
-T {sinks 10 uA from MPB} -380 475 0 0 0.2 0.2 {}
-T {tail bias diode: 10/0.5 um in 2 fingers of 5 um, 10 uA;
-a tail of 80/0.5 um in 16 such fingers carries about 80 uA} 20 475 0 0 0.2 0.2 {}
+T {sinks 9 uA from MPB: 0.36/5 um, so the tails carry 72 uA} -380 475 0 0 0.2 0.2 {}
+T {tail bias diode: 10/0.5 um in 2 fingers of 5 um, 9 uA;
+a tail of 80/0.5 um in 16 such fingers carries about 72 uA} 20 475 0 0 0.2 0.2 {}
 T {VBP decoupling to VDDA, about 1 pF} -780 640 0 0 0.2 0.2 {}
 T {wire: TOP line to the ladder, about 50 um} -880 790 0 0 0.2 0.2 {}
 T {wire: mirror gate line across 361 devices} -630 790 0 0 0.2 0.2 {}
@@ -49,8 +49,8 @@ T {Steering is by PMOS switches under the cascodes: each bit's mirror MUb feeds 
 T {Every cascode gate stays at VC, so a TRIM change dumps no charge into VC: TOP is within 0.25 mV of its new value 20 ns after a step of up to 16 codes (the trim search changes TRIM within one transient). The always-on copies match every mirror's VSD,} -900 -1138 0 0 0.25 0.25 {}
 T {and the switches (2/0.13 um a unit, about 10 mV) sit behind the cascodes. Unit mirror 2/2 um (moderate inversion, long L for output resistance and matching). The cascodes' drains load TOP, so they run at 2.5 uA per um of width (1.2/0.3 um a unit), and their} -900 -1110 0 0 0.25 0.25 {}
 T {117 drains put about 0.14 pF on TOP at 100 MHz (0.35 pF at 4/1 um). Headroom at slow (1.08 V, -20 C, rppd wcs), code 31: TOP 0.50 V, unit mirror VSD 0.28 V and cascode VSD 0.29 V, 0.13 and 0.14 V above Vdsat (trim bench).} -900 -1082 0 0 0.25 0.25 {}
-T {VBP: tail bias for the 15 preamps, from its own diode MPB (10/0.5 um, 2 fingers of 5 um, 10 uA), fed by an NMOS mirror, so the tails' kicks do not} -900 -1054 0 0 0.25 0.25 {}
-T {reach the mirror gate IREF. A tail of 80/0.5 um in 16 fingers of 5 um carries about 80 uA. All PMOS bodies on VDDA, NMOS bodies on VSSA.} -900 -1026 0 0 0.25 0.25 {}
+T {VBP: tail bias for the 15 preamps, from its own diode MPB (10/0.5 um, 2 fingers of 5 um, 9 uA), fed by an NMOS mirror, so the tails' kicks do not} -900 -1054 0 0 0.25 0.25 {}
+T {reach the mirror gate IREF. A tail of 80/0.5 um in 16 fingers of 5 um carries about 72 uA. All PMOS bodies on VDDA, NMOS bodies on VSSA.} -900 -1026 0 0 0.25 0.25 {}
 C {iopin.sym} -900 -900 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -900 -860 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -900 -820 0 0 {name=p3 lab=IREF}
@@ -1023,7 +1023,7 @@ N -80 100 -40 100 {lab=VDDA}
 C {lab_pin.sym} -40 100 0 1 {name=l266 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 500 0 0 {name=MN3
 l=5u
-w=0.4u
+w=0.36u
 ng=1
 m=5
 model=sg13_lv_nmos

@@ -432,3 +432,14 @@ schematic netlists, not a sign-off bench.
     capacitances set to zero in a copy of the extracted netlist tt reads 0.042 mV. memory_mv, the
     row this budget serves, reads -0.024, -0.024 and -0.020 mV. Not mended: it needs RST's track
     re-spaced through the front logic.
+
+## Power on the extracted slice
+
+68. **Power over the limit with the drawn slices.** The CI run of commit 534c9c3 read power_mw
+    2.6535 mW at tt on the extracted slices, against 2.551 mW on the schematic and the 2.6 mW
+    limit: the drawn slice's wiring adds capacitance on the phase lines and the latch nodes that
+    the estimated wire loads left out. Fix: the preamp tails carry 72 uA in place of 80. The trim
+    DAC's NMOS mirror into the tail bias diode is 0.36/5 um in place of 0.4/5 um (9 uA), so the
+    drawn slice and the tail's 5 um fingers stay as they are, and VLB's bias falls from 40 to
+    36 uA with it. The slice bench at tt then read gain 3.03 against 3.22, vos_mv -0.68 mV and
+    memory_mv -0.013 mV.
