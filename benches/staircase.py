@@ -66,7 +66,8 @@ def main():
               "set wr_singlescale", "set wr_vecnames",
               "wrdata stair.txt v(dout3) v(dout2) v(dout1) v(dout0) v(dclk) v(trk_i) " + taps,
               ".endc"]
-    log = bench.run_ngspice("\n".join(lines), s.dir / "staircase.sp")
+    # the whole core on the extracted slices runs about 20 CPU-minutes a corner
+    log = bench.run_ngspice("\n".join(lines), s.dir / "staircase.sp", timeout_s=3600)
     power_mw = bench.measured(log, "power_mw")
 
     names = ["dout3", "dout2", "dout1", "dout0", "dclk", "trk_i"] + [f"xcore.t{k}" for k in range(1, 16)]

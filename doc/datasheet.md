@@ -67,3 +67,30 @@ converter reads this level as a code below 15. A die that already reads below 15
 yet at code 31, is out of the trim range and is rejected. The routine is himara/trim.py.
 
 ## Characteristics
+
+Every figure below comes from one run of the project's sign-off, `bash .ci/run` in a clean clone of
+commit CI_COMMIT, and names the netlist it was simulated on: extracted (the drawn comparator slice,
+extracted with its wiring capacitance, at all 15 positions, with the other blocks as schematics),
+schematic (xschem netlists with estimated wire loads) or model (the Python model of errors and
+noise, with parameters from block simulations of the same run and corner). The corners are tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -20 C, slow passives) and fast (ff, 1.32 V, 85 C, fast passives).
+Every conversion figure is at 100 MS/s with the trim code that the routine above chose for the
+same die at 27 C and 1.2 V.
+
+CHARACTERISTICS_TABLE
+
+## Power
+
+POWER_TEXT
+
+## Area
+
+Only the comparator slice is drawn. It measures 78.4 um by 20.0 um (1568 um2), and 15 slices stack
+at the 20 um pitch of the ladder's segments, 23520 um2 in all. The track-and-hold, ladder, trim
+DAC, VLB bias, phase drivers and controller are not drawn, so the macro's area is not given.
+
+![the drawn comparator slice](himara_slice.png)
+
+## Plots
+
+PLOTS
