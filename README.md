@@ -119,28 +119,34 @@ takes 0.04 CPU-minutes a run and flow 1.7 (one OpenROAD thread), each run once.
 ### Crossings
 
 `make crossings` ran trim, th, headroom and slice once at three extra corners, outside CI, on the
-design of commit c7d0d7a (the T/H's NMOS dummy was still 0.67 x, see design note 28). The slow and
-cold crossing is the slow corner itself.
+design of commit 1a0c532 (the drawn slice as it is now, with 80 uA preamp tails), and the levels
+bench ran at the two fast crossings on the same design. The slow and cold crossing is the slow
+corner itself.
 
 | crossing | what ran | what it read |
 |---|---|---|
-| ff, 1.08 V, 85 C, bcs passives | trim, th, headroom, slice | every trim, th, memory and offset row met; headroom sat_margin_mv -131 mV (a pair device at VIN = 0) |
+| ff, 1.08 V, 85 C, bcs passives | trim, th, headroom, slice, levels | every trim, th, memory and offset row met; levels dnl_lsb 0.032, inl_lsb 0.061, model_tl_rms_lsb 0.059, model_sndr_db 25.19; headroom sat_margin_mv -131 mV |
 | ss, 1.08 V, -20 C, bcs passives | trim, th, headroom, slice | every row met; sat_margin_mv 57.7 mV |
-| ff, 1.32 V, 85 C, wcs passives | trim, th, headroom, slice | every trim, th, memory and offset row met; sat_margin_mv -190 mV, and -27 mV in storage |
+| ff, 1.32 V, 85 C, wcs passives | trim, th, headroom, slice, levels | every trim, th, memory and offset row met; levels dnl_lsb 0.025, inl_lsb 0.075, model_tl_rms_lsb 0.081, model_sndr_db 25.52; sat_margin_mv -190 mV, and -27 mV in storage |
 
-The specification asks for saturation at slow, 1.08 V, -20 C, where it holds; the two fast
-crossings stay listed in signoff/pending until the preamp is mended for them.
+At the two fast crossings a pair device of the low slices leaves saturation when VIN is near 0 V,
+and within one LSB of slice 1's tap the margin is -28 mV (ff, 1.08 V) and -58 mV (ff, wcs). The
+converter still works there: the transition levels keep their DNL and INL, and the offset and
+memory of slice 15 are met. The specification asks for saturation at 1.08 V, slow, -20 C, where the
+margin is 18.3 mV, so no row stands for these two cases; they are listed here.
 
 ## Building and testing
 
-The project needs the machine's EDA tools: ngspice 45 with XSPICE and d_cosim, xschem, Icarus
-Verilog 13, Python 3 with NumPy and pytest, the IHP SG13G2 kit under PDK_ROOT, OpenROAD, Yosys and
+The project needs the machine's EDA tools: ngspice 45 with XSPICE and d_cosim, xschem, Magic,
+Icarus Verilog 13, Python 3 with NumPy and pytest (matplotlib for the datasheet's plots, which CI
+does not draw), the IHP SG13G2 kit under PDK_ROOT, OpenROAD, Yosys and
 the OpenROAD flow scripts under FLOW_HOME (platform ihp-sg13g2), and `signoff`, the
 sign-off command. `signoff` judges every figure against the specification's locked limits; the
 last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means
 that everything that failed stands in signoff/pending, with its reason).
 
-    make             # netlists from xschem and the controller's co-simulation image
+    make             # netlists from xschem, the controller's co-simulation image, the drawn
+                     # slice (layout/himara_slice.tcl in Magic) and its extraction
     make check       # the unit tests of the measurement code (pytest), then `signoff run` on
                      # each configuration in signoff/
     make staircase   # the whole converter at the typical corner: trim, then 40 conversions
@@ -156,6 +162,7 @@ that everything that failed stands in signoff/pending, with its reason).
 
 | path | what |
 |---|---|
+| layout/ | himara_slice.tcl, the Magic script that draws the comparator slice, and merge_fingers.py, which merges each device's fingers in its extraction |
 | xschem/ | the leaf cells: himara_th, himara_ladder, himara_trimdac, himara_vlb, himara_preamp, himara_front, himara_latch, himara_slice, himara_phases |
 | spice/himara_core.spice | the hand-written top level of the analog core |
 | rtl/ | himara_ctrl.sv, the controller, and its co-simulation wrapper |
@@ -165,5 +172,5 @@ that everything that failed stands in signoff/pending, with its reason).
 | himara/ | measurement code: code counting, edge sampling, bisection, DNL/INL, the tester's trim routine, the lighter chain, the levels deck, the block simulations that give the model its parameters, an ngspice session driven through a pipe |
 | model/ | the Python model of errors and noise: transition levels from the ladder, the comparators' offsets and the T/H's transfer, and the SNDR of a 49 MHz sine with tracking, kT/C, comparator noise, memory and metastability |
 | tests/ | unit tests of that code and of the model; tests/cases/ holds the inputs they read and the planted faults |
-| signoff/ | himara.toml (cells, benches), the locked himara.limits.toml, and pending |
-| doc/ | design_review.rst (the review findings and their cover), design_notes.md (each design failure, its cause and fix) |
+| signoff/ | himara.toml (cells, benches, faults), the locked himara.limits.toml, slice.toml (the drawn slice's DRC, LVS and own row) and pending |
+| doc/ | datasheet.md, design_review.rst (the review findings and their cover), design_notes.md (each design failure, its cause and fix), the plots and the scripts that write them |
