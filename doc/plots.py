@@ -61,6 +61,7 @@ def transfer(runs, note):
     ax.plot(levels, codes, "o", ms=3, label="DOUT, tt")
     ax.set_xlabel("VIN (mV)")
     ax.set_ylabel("code")
+    ax.set_yticks(range(0, 16, 3))
     ax.legend(loc="upper left", fontsize=7)
     save(fig, "transfer.png", note)
 
@@ -76,6 +77,7 @@ def dnl_inl(runs, note):
     a2.set_ylabel("INL (LSB)")
     a2.set_xlabel("transition k")
     a1.legend(fontsize=7, ncol=3)
+    a1.set_title("levels bench without mismatch", fontsize=8)
     for a in (a1, a2):
         a.axhline(0, color="0.7", lw=0.8)
     save(fig, "dnl_inl.png", note)

@@ -47,6 +47,9 @@ def slices_deck(s, trim_code, title, tconv=bench.T_CONV, lead=LEAD):
                       "vddd 0 himara_phases"] for k in SLICES}
     lines += _padded(range(1, 16), slice_lines, slice_draws, "slices")
     lines += _padded(range(2, 16), pair_lines, pair_draws, "holds")
+    # KLU found no operating point for one die at slow (every stepping failed, the matrix went
+    # singular at IREF); 1 pA a volt to ground on every node lets gmin stepping finish
+    lines.append(".option rshunt=1e12")
     return lines, vdd, vddd
 
 

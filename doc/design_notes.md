@@ -443,3 +443,10 @@ schematic netlists, not a sign-off bench.
     drawn slice and the tail's 5 um fingers stay as they are, and VLB's bias falls from 40 to
     36 uA with it. The slice bench at tt then read gain 3.03 against 3.22, vos_mv -0.68 mV and
     memory_mv -0.013 mV.
+
+69. **No operating point for the model's slices deck on one die.** In the CI run of commit 2a660fa
+    the slices deck of the levels bench at slow, mismatch sample 4, failed dynamic and true gmin
+    stepping and source stepping under KLU (the matrix went singular at IREF), fell back to a
+    transient operating point and stopped, so dnl, inl and sndr had no value for that die. The
+    same deck without KLU, or with `.option rshunt=1e12`, solved by dynamic gmin stepping. Fix:
+    rshunt 1e12 (1 pA a volt to ground) in that deck, as the slice, headroom and still decks have.
