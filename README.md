@@ -35,86 +35,102 @@ path.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the leaf cells with estimated wire
-loads; no layout is drawn yet), from one `bash .ci/run` in a clean clone of commit 4adfe32 on
-2026-12-21 (8 cores, ended SIGNOFF OPEN), unless the row names another run. The commits after it
-change documents, comments and signoff/pending only. Rows marked open stand in signoff/pending with their reasons, and
+Every figure below comes from one `bash .ci/run` in a clean clone of commit 3796342 on 2026-12-21
+(8 cores), unless the row names another run; the commits after it change documents, plots and
+signoff/pending only. Each row names its netlist. Extracted means the drawn comparator slice
+(layout/himara_slice.tcl), extracted with its wiring capacitance and its fingers merged, at all 15
+positions of the core, of the levels deck, of the slice bench and as slice 15 of the lighter chain,
+with every other block as its schematic; the lighter chain's 14 stand-ins and the th bench's front
+ends are the himara_front schematic. signoff prints such mixed runs as "on the schematic"; the run
+folders' netlists hold the extracted slice. Model means the Python model with the parameters that
+the same levels run measured. Rows marked open stand in signoff/pending with their reasons, and
 doc/design_notes.md says what was tried.
 
-| row (limit) | figure | corner | result | state |
-|---|---|---|---|---|
-| function_tt, function (0 codes) | staircase.code_faults | tt, slow, fast | 0, 0, 0 | met |
-| exact_codes, own (0 codes) | staircase.wrong_codes | tt, slow, fast | 0, 0, 0 | met |
-| power (<= 2.6 mW) | staircase.power_mw | tt | 2.551 mW | met |
-| code_150msps (stretch, 0 codes) | staircase.wrong_codes | slow, 600 MHz | 3 | stretch, missed |
-| offset_sigma (<= 3 mV) | slice.vos_mv, sigma of 30 samples | tt | 1.93 mV | met |
-| systematic_offset, own (+-2 mV) | slice.vos_mv | tt, slow, fast | -0.66, -0.03, -1.04 mV | met |
-| memory, own (+-1 mV) | slice.memory_mv | tt, slow, fast | -0.105, -0.026, +0.019 mV | met |
-| preamp_saturation (>= 0 mV) | headroom.sat_margin_mv | slow | 18.3 mV | met |
-| dnl (<= 0.5 LSB, 6 samples) | levels.dnl_lsb | tt, slow, fast | worst 0.416 (fast, sample 6); 0.03 to 0.07 without mismatch | met |
-| inl (<= 0.5 LSB, 6 samples) | levels.inl_lsb | tt, slow, fast | worst 0.373 (fast, sample 2); 0.07 to 0.14 without mismatch | met |
-| full_scale (+-0.5 LSB, 12 points) | fullscale.fs_error_lsb | tt, slow, fast at 1.08 and 1.32 V, -20 and 85 C | -0.075 to +0.125 LSB | met |
-| trim_span_down, trim_span_up (>= 15 %) | trim.span_down_pct, span_up_pct | tt, slow, fast | 15.253 to 15.266 % | met |
-| trim_step (<= 1 %) | trim.step_max_pct | tt, slow, fast | 0.9846 to 0.9850 % | met |
-| th_ron, own (<= 170 ohm) | th.ron_max_ohm | tt, slow, fast | 40.7, 83.0, 32.0 ohm | met |
-| th_hd2, own (<= -40 dBc) | th.hd2_dbc | tt, slow, fast | -53.5, -43.9, -68.3 dBc | met |
-| th_pedestal, own (<= 6 mV) | th.pedestal_mv | tt, slow, fast | 5.13, 4.85, 4.78 mV | met |
-| th_settle, own (<= 0.5 mV) | th.settle_mv | tt, slow, fast | 0.20, 0.36, 0.18 mV | met |
-| sndr, sndr_stretch, model_agreement | levels (model) | all | the model is not built | open |
-| logic_bench (0 checks) | rtl.failures | - (logic) | 0 | met (logic runs) |
-| logic_reset (0 bits) | rtl.unknown_outputs | - (logic) | 0 | met (logic runs) |
-| flow_setup_slow, flow_hold_slow (>= 0 ns) | flow.setup_slack_slow_ns, hold_slack_slow_ns | kit's slow Liberty | 0.068, 0.347 ns | met (logic runs) |
-| flow_setup_fast, flow_hold_fast (>= 0 ns) | flow.setup_slack_fast_ns, hold_slack_fast_ns | kit's fast Liberty | 0.737, 0.118 ns | met (logic runs) |
-| flow_derate (>= 5 %), flow_violations (0) | flow.derate_pct, flow.violations | - | 5 %, 0 | met (logic runs) |
+| row (limit) | figure | corner | result | netlist | state |
+|---|---|---|---|---|---|
+| function_tt, function (0 codes) | staircase.code_faults | tt, slow, fast | 0, 0, 0 | extracted | met |
+| exact_codes, own (0 codes) | staircase.wrong_codes | tt, slow, fast | 0, 0, 0 | extracted | met |
+| power (<= 2.6 mW) | staircase.power_mw | tt | 2.506 mW | extracted | met |
+| code_150msps (stretch, 0 codes) | staircase.wrong_codes | slow, 600 MHz | 1 | extracted | stretch, missed |
+| offset_sigma (<= 3 mV) | slice.vos_mv, sigma of 30 samples | tt | 1.99 mV | extracted | met |
+| systematic_offset, own (+-2 mV) | slice.vos_mv | tt, slow, fast | -0.68, -0.35, -0.81 mV | extracted | met |
+| memory, own (+-1 mV) | slice.memory_mv | tt, slow, fast | -0.013, -0.013, -0.012 mV | extracted | met |
+| preamp_saturation (>= 0 mV) | headroom.sat_margin_mv | slow | 26.5 mV | extracted | met |
+| dnl (<= 0.5 LSB, 6 samples) | levels.dnl_lsb | tt, slow, fast | worst 0.362 (fast, sample 1); 0.029 to 0.042 without mismatch | extracted | met |
+| inl (<= 0.5 LSB, 6 samples) | levels.inl_lsb | tt, slow, fast | worst 0.431 (fast, sample 1); 0.043 to 0.058 without mismatch | extracted | met |
+| full_scale (+-0.5 LSB, 12 points) | fullscale.fs_error_lsb | tt, slow, fast at 1.08 and 1.32 V, -20 and 85 C | -0.025 to +0.125 LSB | extracted | met |
+| trim_span_down, trim_span_up (>= 15 %) | trim.span_down_pct, span_up_pct | tt, slow, fast | 15.253 to 15.266 % | schematic | met |
+| trim_step (<= 1 %) | trim.step_max_pct | tt, slow, fast | 0.9846 to 0.9850 % | schematic | met |
+| sndr (>= 23.5 dB, 6 samples), sndr_stretch (>= 24.5 dB) | levels.model_sndr_db | tt, slow, fast | least 24.88 dB (slow, sample 6) of 18 dies; 25.42, 25.45, 25.38 dB without mismatch | model | met |
+| model_agreement (<= 0.2 LSB) | levels.model_tl_rms_lsb | tt, slow, fast | 0.078, 0.068, 0.080 LSB | model against extracted | met |
+| th_ron, own (<= 170 ohm) | th.ron_max_ohm | tt, slow, fast | 40.7, 83.0, 32.0 ohm | schematic | met |
+| th_hd2, own (<= -40 dBc) | th.hd2_dbc | tt, slow, fast | -52.7, -43.8, -63.5 dBc | schematic | met |
+| th_pedestal, own (<= 6 mV) | th.pedestal_mv | tt, slow, fast | 5.18, 4.93, 4.80 mV | schematic | met |
+| th_settle, own (<= 0.5 mV) | th.settle_mv | tt, slow, fast | 0.18, 0.32, 0.17 mV | schematic | met |
+| logic_bench (0 checks) | rtl.failures | - | 0 | logic | met |
+| logic_reset (0 bits) | rtl.unknown_outputs | - | 0 | logic | met |
+| flow_setup_slow, flow_hold_slow (>= 0 ns) | flow.setup_slack_slow_ns, hold_slack_slow_ns | kit's slow Liberty | 0.068, 0.347 ns | routed | met |
+| flow_setup_fast, flow_hold_fast (>= 0 ns) | flow.setup_slack_fast_ns, hold_slack_fast_ns | kit's fast Liberty | 0.737, 0.118 ns | routed | met |
+| flow_derate (>= 5 %), flow_violations (0) | flow.derate_pct, flow.violations | - | 5 %, 0 | routed | met |
 
-The rows marked logic runs come from `signoff sim signoff/himara.toml rtl --corner tt --samples 0`
-and the same for flow, on the design of this README's commit, not from the CI run. The worst setup
-path at slow is the Gray to binary conversion, which has the half period from 11.25 to 12.5 ns.
-The comparator outputs reach the capture with 0.796 ns to spare. At 600 MHz the flow bench printed
-setup slacks of -0.454 ns at slow (Q into the capture) and +0.320 ns at fast, with hold slacks of
-0.347 and 0.118 ns, so the controller does not close 150 MS/s at the kit's slow Liberty corner.
+The drawn slice has its own configuration, signoff/slice.toml, which ended SIGNOFF PASS in the same
+run: zero DRC errors in the kit's KLayout deck, an LVS match, and the project's own row latch_gain
+(the gain from VH - TAP to LP - LN at LAT's rise, at least 2.0) at tt, slow and fast. The slice is
+78.4 by 20.0 um (himara_slice.area_um2 = 1568), so 15 slices stack at the ladder's 20 um segment
+pitch; doc/himara_slice.png shows it.
 
-The flow bench also printed the controller's power from report_power at the typical Liberty
-corner (1.2 V, 25 C) at 400 MHz, every pin annotated from a zero-delay Icarus run of the routed
-netlist over the staircase and its jumps: flow.power_mw = 0.753 mW, of which the 19 registers
-take 0.525 mW, the clock tree 0.163 mW and the logic 0.064 mW. OpenSTA adds the kit Liberty's
-unconditional clock-pin power of each register to its state-dependent one. An idle register of the
-earlier controller read 25.5 uW, and 12.8 uW in a scratch report_power with the unconditional group
-taken out of a copy of the Liberty, so the registers' share would be about 0.24 mW lower without
-that double count.
+The worst setup path of the routed controller at slow is the Gray to binary conversion, which has
+the half period from 11.25 to 12.5 ns; the comparator outputs reach the capture with 0.796 ns to
+spare. The flow bench also timed 600 MHz and printed setup slacks of -0.454 ns at slow (Q into the
+capture) and +0.320 ns at fast, so the controller does not close 150 MS/s at the kit's slow Liberty
+corner; code_150msps, a stretch row, is simulated with the controller in Icarus, without delays.
 
-Figures without a row, from the CI run: the trim routine chose code 17 at tt, 8 at slow and 26 at
+The flow bench printed the controller's power from report_power at the typical Liberty corner
+(1.2 V, 25 C) at 400 MHz, every pin annotated from a zero-delay Icarus run of the routed netlist
+over the staircase and its jumps: flow.power_mw = 0.753 mW, of which the 19 registers take
+0.525 mW, the clock tree 0.163 mW and the logic 0.064 mW. OpenSTA adds the kit Liberty's
+unconditional clock-pin power of each register to its state-dependent one; an idle register read
+25.5 uW, and 12.8 uW with that group taken out of a scratch copy of the Liberty, so the registers'
+share would be about 0.24 mW lower without the double count. The power row judges the transistors
+alone, as the specification states it: with the controller the macro draws about 3.26 mW at tt.
+
+Figures without a row, from the CI run: the trim routine chose code 17 at tt, 9 at slow and 26 at
 fast without mismatch; staircase.tap_err_mv (the largest deviation of any tap from its DC value at
-LAT's rise) read 0.37, 0.57 and 0.27 mV at tt, slow and fast; the slice bench read gain 3.22, 3.68
-and 2.71, attenuation 0.88, 0.89 and 0.87, reset_diff_mv 0.04, 0.10 and 0.03 mV, and noise_uv 545,
-478 and 651 uV (an estimate from .noise, covering the preamp at both instants and the StrongARM)
-at tt, slow and fast.
+LAT's rise) read 0.18, 0.31 and 0.15 mV at tt, slow and fast; the slice bench read gain 3.03, 3.45
+and 2.55, attenuation 0.85, 0.86 and 0.84, reset_diff_mv 0.12, 0.24 and 0.08 mV (over its 0.1 mV
+budget at tt and slow, design note 67), and noise_uv 527, 471 and 630 uV (an estimate from .noise,
+covering the preamp at both instants and the StrongARM) at tt, slow and fast.
 
 The levels bench bisects each slice on its own T/H, so its T/Hs carry one slice each. Against the
-whole core at trim code 16 its T1, T8 and T15 sit 3.4 to 6.3 mV lower at every corner, while the
-spans T15 - T1 agree within 1 mV (scratch runs on commit c094397's design, design note 30): its DNL
-and INL stand for the converter, its absolute levels do not.
+whole core at trim code 16 its T1, T8 and T15 sat 3.4 to 6.3 mV lower at every corner, while the
+spans T15 - T1 agreed within 1 mV (scratch runs on commit c094397's design, design note 30): its
+DNL and INL stand for the converter, its absolute levels do not.
 
 ### Run cost
 
-The table gives each bench's runs in that CI run and their CPU time, taken from each run folder's
+The table gives each bench's runs in that CI run and their time, taken from each run folder's
 first and last file times (one ngspice thread a run, eight runs at a time on 8 cores). The whole
-`bash .ci/run` took 28.4 minutes of wall time and 217.6 CPU-minutes (`time`). That is over the
-150 CPU-minutes planned for the schematic and the 200 allowed for the whole run, and on a 2-core
-machine it would take about 110 minutes of CI's 120; it stands in signoff/pending as run_cost.
+`bash .ci/run` took 28.8 minutes of wall time and 191.9 CPU-minutes (user and system time of the
+whole run, from `/usr/bin/time`), within the 200 allowed; on a 2-core machine it would take about
+96 minutes of CI's 120.
 
 | bench | runs | CPU-min a run | CPU-min |
 |---|---|---|---|
-| staircase | 4 (tt, slow, fast, slow at 600 MHz) | 15.6 | 62.3 |
-| levels | 21 (6 samples and one nominal run at each corner) | 3.8 | 80.2 |
-| slice | 33 (30 samples at tt, one nominal run at each corner) | 1.5 | 50.0 |
-| fullscale | 12 (4 points at each corner) | 1.9 | 22.3 |
-| th | 3 | 2.1 | 6.3 |
-| trim | 3 | 0.07 | 0.2 |
-| headroom | 1 | 0.16 | 0.2 |
+| staircase | 4 (tt, slow, fast, slow at 600 MHz) | 19.9 | 79.7 |
+| levels | 21 (6 samples and one nominal run at each corner) | 2.58 | 54.1 |
+| slice | 33 (30 samples at tt, one nominal run at each corner) | 0.87 | 28.7 |
+| fullscale | 12 (4 points at each corner) | 1.14 | 13.7 |
+| th | 3 | 2.01 | 6.0 |
+| flow | 1 | 1.47 | 1.5 |
+| headroom | 1 | 0.42 | 0.4 |
+| trim | 3 | 0.05 | 0.2 |
+| rtl | 1 | 0.01 | 0.0 |
+| planted faults | levels 3 (ladder segment), trim 3 (MSB mirror), rtl 1 (vote), each in a patched and rebuilt copy | | 6.7 in simulations |
+| signoff/slice.toml | DRC, LVS, extraction, the slice_gain deck at three corners, the layout fault | | about 1 |
 
-The two logic benches were not in that CI run. Timed with `time` on their `signoff sim` runs, rtl
-takes 0.04 CPU-minutes a run and flow 1.7 (one OpenROAD thread), each run once.
+The rest is building (xschem, Magic, Icarus), the unit tests and signoff's own checks. The cuts
+that brought the run from 217.6 CPU-minutes on the schematic to this one with the extracted slice
+are design notes 40, 49 and 59.
 
 ### Crossings
 

@@ -69,19 +69,52 @@ yet at code 31, is out of the trim range and is rejected. The routine is himara/
 ## Characteristics
 
 Every figure below comes from one run of the project's sign-off, `bash .ci/run` in a clean clone of
-commit CI_COMMIT, and names the netlist it was simulated on: extracted (the drawn comparator slice,
-extracted with its wiring capacitance, at all 15 positions, with the other blocks as schematics),
-schematic (xschem netlists with estimated wire loads) or model (the Python model of errors and
-noise, with parameters from block simulations of the same run and corner). The corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -20 C, slow passives) and fast (ff, 1.32 V, 85 C, fast passives).
-Every conversion figure is at 100 MS/s with the trim code that the routine above chose for the
-same die at 27 C and 1.2 V.
+commit 3796342 on 2026-12-21, and names the netlist it was simulated on: extracted (the drawn
+comparator slice, extracted with its wiring capacitance, at all 15 positions, with the other blocks
+as schematics), schematic (xschem netlists with estimated wire loads) or model (the Python model of
+errors and noise, with parameters from block simulations of the same run and corner). The corners
+are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, slow passives) and fast (ff, 1.32 V, 85 C, fast
+passives). Every conversion figure is at 100 MS/s with the trim code that the routine above chose
+for the same die at 27 C and 1.2 V.
 
-CHARACTERISTICS_TABLE
+| parameter | limit | tt | slow | fast | netlist |
+|---|---|---|---|---|---|
+| missing codes and steps down, 32-level staircase | 0 | 0 | 0 | 0 | extracted |
+| conversions off their ideal code, staircase and 8 jumps | 0 (own) | 0 | 0 | 0 | extracted |
+| conversions off their ideal code at 150 MS/s | 0 (stretch) | | 1 | | extracted |
+| power, VDDA and VDDD, transistors | at most 2.6 mW | 2.506 mW | | | extracted |
+| comparator offset sigma, 30 mismatch samples | at most 3 mV | 1.99 mV | | | extracted |
+| comparator offset without mismatch, slice 15 | +-2 mV (own) | -0.68 mV | -0.35 mV | -0.81 mV | extracted |
+| comparator memory, slice 15 | +-1 mV (own) | -0.013 mV | -0.013 mV | -0.012 mV | extracted |
+| preamplifier saturation margin over the window | at least 0 | | 26.5 mV | | extracted |
+| DNL, worst of 6 mismatch samples | +-0.5 LSB | 0.277 LSB | 0.209 LSB | 0.362 LSB | extracted |
+| INL, worst of 6 mismatch samples | +-0.5 LSB | 0.338 LSB | 0.312 LSB | 0.431 LSB | extracted |
+| full-scale error at 1.08 and 1.32 V, -20 and 85 C | +-0.5 LSB | +0.025 to +0.125 LSB | +0.075 to +0.125 LSB | -0.025 to +0.025 LSB | extracted |
+| trim span below and above the middle | at least 15 % | 15.262 % | 15.253 % | 15.266 % | schematic |
+| largest trim step | at most 1 % | 0.9849 % | 0.9846 % | 0.9850 % | schematic |
+| SNDR at 100 MS/s, 49.1 MHz, least of 6 dies | at least 23.5 dB (24.5 stretch) | 24.94 dB | 24.88 dB | 25.05 dB | model |
+| model against transistor transition levels, rms | at most 0.2 LSB | 0.078 LSB | 0.068 LSB | 0.080 LSB | model |
+| track-and-hold on-resistance over the window | at most 170 ohm (own) | 40.7 ohm | 83.0 ohm | 32.0 ohm | schematic |
+| track-and-hold HD2, 49 MHz full-window sine | at most -40 dBc (own) | -52.7 dBc | -43.8 dBc | -63.5 dBc | schematic |
+| track-and-hold pedestal over the window | at most 6 mV (own) | 5.18 mV | 4.93 mV | 4.80 mV | schematic |
+| VH settled at the sampling instant | at most 0.5 mV (own) | 0.18 mV | 0.32 mV | 0.17 mV | schematic |
+| comparator input noise, an estimate from .noise | | 527 uV | 471 uV | 630 uV | extracted |
+
+Own limits are the project's, set beside the specification's to guard a design decision. The
+controller passes its self-checking bench and its reset test in Icarus with no failure and no
+unknown output, and routed through the kit's OpenROAD flow it has no routing, antenna or
+connectivity violation and setup and hold slacks of 0.068 and 0.347 ns at the kit's slow Liberty
+corner and 0.737 and 0.118 ns at the fast one, with a 5 % derate. It does not close 600 MHz at the
+slow corner (setup slack -0.454 ns).
 
 ## Power
 
-POWER_TEXT
+The analog core draws 2.506 mW at tt and 100 MS/s from VDDA and VDDD together, simulated on
+transistors with the extracted slices over the staircase: 2.081 mW at slow and 2.967 mW at fast.
+The fifteen preamplifiers take 72 uA each. The controller, routed and analysed at the kit's typical
+Liberty corner at 400 MHz with the staircase's switching, adds 0.753 mW (registers 0.525 mW, clock
+tree 0.163 mW, logic 0.064 mW), so the macro draws about 3.26 mW at tt. The specification's 2.6 mW
+bounds the transistors alone.
 
 ## Area
 
@@ -93,4 +126,12 @@ DAC, VLB bias, phase drivers and controller are not drawn, so the macro's area i
 
 ## Plots
 
-PLOTS
+Each plot was drawn by doc/plots.py from the run folders of the run named above.
+
+![DOUT over the staircase at tt](plots/transfer.png)
+
+![DNL and INL without mismatch](plots/dnl_inl.png)
+
+![offset of slice 15 over 30 mismatch samples at tt](plots/offset.png)
+
+![spectrum of the model's 4096-point record at tt](plots/spectrum.png)
