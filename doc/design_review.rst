@@ -391,7 +391,8 @@ done; the findings below came from those runs.
      - own row systematic_offset and memory on the extracted slice at every corner; offset_sigma.
    * - L-2
      - moderate
-     - reset_diff_mv reads 0.10 to 0.21 mV on the extracted slice against its 0.1 mV budget.
+     - reset_diff_mv reads 0.12, 0.24 and 0.08 mV at tt, slow and fast on the extracted slice
+       (CI run of commit 3796342) against its 0.1 mV budget.
      - None yet: RST's track couples into the front logic's delayed phases (design note 67); the
        memory row it serves reads within 0.03 mV.
      - slice bench reset_diff_mv (no row); own row memory.
