@@ -1,9 +1,3 @@
-"""Headroom bench: saturation margin of the 15 preamplifiers over the input window, in their two
-biased states at DC. In storage RST is high and in+ and in- sit on the tap; in amplification RST is
-low and in+ is on VIN. EQ and LAT stay low, so the preamp outputs are free. vsat is the PSP model's
-Vds - Vdsat.
-"""
-
 import sys
 from pathlib import Path
 
@@ -31,10 +25,13 @@ def deck(s, devices):
               "XVLB vbp vlb vdda vssd himara_vlb",
               f"XLAD top {taps} vssa himara_ladder",
               "VVIN vins 0 0", f"RS vins vin {bench.RS_OHM}",
+              # storage with RST high, amplification with it low; EQ and LAT stay low, so the
+              # preamp outputs are free
               "VRST rsts 0 {}".format(s.vddd), "RRST rsts rst 1k",
               "VLOW lows 0 0", "RLOW lows low 1k"]
     lines += [f"X{k} vin t{k} vbp vlb rst low low q{k} qb{k} vdda vssa vddd vssd himara_slice"
               for k in range(1, N + 1)]
+    # vsat is the PSP model's Vds - Vdsat
     vectors = ["v(vin)"] + [f"v(t{k})" for k in range(1, N + 1)]
     for k in range(1, N + 1):
         for path in devices["tail"] + [p for g in sorted(devices["pair"]) for p in devices["pair"][g]]:

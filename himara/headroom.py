@@ -1,5 +1,4 @@
-"""The preamplifier's tail and pair devices of a slice, found by their connections, and their
-saturation margins. The schematic nests them (xf.xp.xm0) and the extracted slice splits them into
+"""The schematic nests the preamp's devices (xf.xp.xm0) and the extracted slice splits them into
 fingers with either diffusion as drain, so they are found by what they connect to: the tail is the
 PMOS whose gate is VBP, and the pair is every PMOS with a diffusion on the tail's other end (CS)."""
 

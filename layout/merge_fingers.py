@@ -1,6 +1,4 @@
-"""Merges the fingers of each drawn MOS device in an extracted netlist into one multi-finger device.
-
-Magic extracts every gate stripe as a device of its own, so the slice's 60 transistors come out as
+"""Magic extracts every gate stripe as a device of its own, so the slice's 60 transistors come out as
 107 and a core of 15 slices simulates a third slower. Fingers in parallel (same model, gate, bulk,
 length and diffusion nets, either way round) become one device whose w, ng and junction areas and
 perimeters are their sums. Capacitors and every other line pass unchanged.

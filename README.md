@@ -94,7 +94,7 @@ unconditional clock-pin power of each register to its state-dependent one; an id
 share would be about 0.24 mW lower without the double count. The power row judges the transistors
 alone, as the specification states it: with the controller the macro draws about 3.26 mW at tt.
 
-Figures without a row, from the CI run: the trim routine chose code 17 at tt, 9 at slow and 26 at
+Figures without a row, from the CI run and on the extracted slices: the trim routine chose code 17 at tt, 9 at slow and 26 at
 fast without mismatch; staircase.tap_err_mv (the largest deviation of any tap from its DC value at
 LAT's rise) read 0.18, 0.31 and 0.15 mV at tt, slow and fast; the slice bench read gain 3.03, 3.45
 and 2.55, attenuation 0.85, 0.86 and 0.84, reset_diff_mv 0.12, 0.24 and 0.08 mV (over its 0.1 mV
@@ -136,8 +136,9 @@ are design notes 40, 49 and 59.
 
 `make crossings` ran trim, th, headroom and slice once at three extra corners, outside CI, on the
 design of commit 1a0c532 (the drawn slice as it is now, with 80 uA preamp tails), and the levels
-bench ran at the two fast crossings on the same design. The slow and cold crossing is the slow
-corner itself.
+bench ran at the two fast crossings on the same design. headroom, slice and levels held the
+extracted slice; trim and th hold no drawn block and ran on the schematic. The slow and cold
+crossing is the slow corner itself.
 
 | crossing | what ran | what it read |
 |---|---|---|

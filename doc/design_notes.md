@@ -450,3 +450,22 @@ schematic netlists, not a sign-off bench.
     transient operating point and stopped, so dnl, inl and sndr had no value for that die. The
     same deck without KLU, or with `.option rshunt=1e12`, solved by dynamic gmin stepping. Fix:
     rshunt 1e12 (1 pA a volt to ground) in that deck, as the slice, headroom and still decks have.
+
+## The controller's capture, second pass
+
+70. **The first Gray capture missed setup at slow by 0.038 ns.** DOUT's load enable sat in the
+    decode path, and the capture's enable came from the phase counter, a half-period path. Fix:
+    DOUT loads at every rising edge (the captured code changes once a conversion) and the capture
+    is enabled by the falling-edge flop that ends at 11.25 ns.
+
+71. **The hold multicycle counted LAT's periods.** `-hold 1` defaults to the launch clock, which put
+    the check at -1.25 ns. Fix: `-end`, so hold is checked at the falling edge before LAT.
+
+72. **The LAT to Q deck did not flip slices driven with 2 mV** on the extracted slice, which tripped
+    3 to 6 mV above its tap in that deck (the slice before its latch side was redrawn, note 62).
+    Fix: the deck drives the small-input slices with 6 mV.
+
+73. **The staircase outran its hang guard.** On the extracted slice with unmerged fingers and a
+    loaded machine, one staircase at tt passed the bench's 1800 s limit on its ngspice run. Fix:
+    merged fingers (note 49) and an hour's guard; in the CI run of commit 3796342 the four
+    staircases took 19.9 CPU-minutes a run on average.
