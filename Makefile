@@ -6,7 +6,7 @@ XSCHEM_RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem keeps a folder under HOME; CI may run with an empty one
 XHOME      := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-CELLS      := himara_th himara_ladder himara_trimdac himara_vlb himara_front himara_slice himara_phases
+CELLS      := himara_th himara_ladder himara_trimdac himara_vlb himara_preamp himara_front himara_slice himara_phases
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 SYMBOLS    := $(wildcard xschem/*.sym)
 
