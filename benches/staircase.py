@@ -50,7 +50,8 @@ def main():
               "RRSTN rstn_s rstn 50", "CRSTN rstn 0 10f",
               f"VVIN vin_s 0 pwl({bench.pwl(bench.steps(levels, starts, levels[0]))})",
               f"RVIN vin_s vin {bench.RS_OHM}",
-              bench.core_instance()]
+              bench.core_instance(),
+              bench.latch_nodesets(vddd, [(f"q{k}", f"xcore.qb{k}") for k in range(1, 16)])]
     lines += bench.controller_lines(vddd)
     taps = " ".join(f"v(xcore.t{k})" for k in range(1, 16))
     # reltol 1e-3 for this long run (the sign-off options' 1e-4 doubles its time): the codes rest

@@ -12,13 +12,13 @@ VSSA vssa 0 0
 IIREF iref 0 10u
 RIREF iref 0 {riref}
 
-* TRIM[4:0]: the swept code's binary digits at VDDA through 1 kohm, as the core's benches drive them
-VCODE code 0 0
-BT0 t0s 0 V = {vdd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))
-BT1 t1s 0 V = {vdd}*(floor((v(code)+0.5)/2) - 2*floor(floor((v(code)+0.5)/2)/2))
-BT2 t2s 0 V = {vdd}*(floor((v(code)+0.5)/4) - 2*floor(floor((v(code)+0.5)/4)/2))
-BT3 t3s 0 V = {vdd}*(floor((v(code)+0.5)/8) - 2*floor(floor((v(code)+0.5)/8)/2))
-BT4 t4s 0 V = {vdd}*(floor((v(code)+0.5)/16) - 2*floor(floor((v(code)+0.5)/16)/2))
+* TRIM[4:0] at VDDA or VSSA through 1 kohm, as the core's benches drive them; each code is its own
+* operating point, since a sweep through the bits' steps stalled at single codes
+VT4 t4s 0 0
+VT3 t3s 0 0
+VT2 t2s 0 0
+VT1 t1s 0 0
+VT0 t0s 0 0
 RT0 t0s trim0 1k
 RT1 t1s trim1 1k
 RT2 t2s trim2 1k
@@ -30,10 +30,57 @@ XDAC vdda vssa iref trim4 trim3 trim2 trim1 trim0 top vbp himara_trimdac
 XLAD top t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vssa himara_ladder
 
 .control
-dc vcode 0 31 1
-let fs = v(top) - v(vssa)
-if length(fs) < 32
-  echo "Error: the trim sweep stopped before code 31"
+let vd = @vdda[dc]
+let fs = vector(32)
+let mirror = vector(32)
+let casc = vector(32)
+let idd = vector(32)
+let taps = vector(15)
+let iref_pin_mv = 0
+let code = 0
+foreach b4 0 1
+  foreach b3 0 1
+    foreach b2 0 1
+      foreach b1 0 1
+        foreach b0 0 1
+          let level = $b4 * vd
+          alter vt4 dc = $&level
+          let level = $b3 * vd
+          alter vt3 dc = $&level
+          let level = $b2 * vd
+          alter vt2 dc = $&level
+          let level = $b1 * vd
+          alter vt1 dc = $&level
+          let level = $b0 * vd
+          alter vt0 dc = $&level
+          op
+          let fs[code] = v(top) - v(vssa)
+          let mirror[code] = v(vdda) - v(xdac.xf)
+          let casc[code] = v(xdac.yf) - v(top)
+          let idd[code] = -i(vdda)
+          if code = 16
+            let taps[0] = v(t1)
+            let taps[1] = v(t2)
+            let taps[2] = v(t3)
+            let taps[3] = v(t4)
+            let taps[4] = v(t5)
+            let taps[5] = v(t6)
+            let taps[6] = v(t7)
+            let taps[7] = v(t8)
+            let taps[8] = v(t9)
+            let taps[9] = v(t10)
+            let taps[10] = v(t11)
+            let taps[11] = v(t12)
+            let taps[12] = v(t13)
+            let taps[13] = v(t14)
+            let taps[14] = v(t15)
+            let iref_pin_mv = v(iref) * 1000
+          end
+          let code = code + 1
+        end
+      end
+    end
+  end
 end
 let mid = (fs[0] + fs[31]) / 2
 let span_down_pct = (mid - fs[0]) / mid * 100
@@ -44,28 +91,9 @@ let step_min_pct = vecmin(steps)
 let fs_mid_mv = mid * 1000
 let fs0_mv = fs[0] * 1000
 let fs31_mv = fs[31] * 1000
-let mirror_vsd_mv = vecmin(v(vdda) - v(xdac.x86)) * 1000
-let casc_vsd_mv = vecmin(v(xdac.y86) - v(top)) * 1000
-let idd = -i(vdda)
+let mirror_vsd_mv = vecmin(mirror) * 1000
+let casc_vsd_mv = vecmin(casc) * 1000
 let idd_ua = idd[31] * 1e6
-let vir = v(iref)
-let iref_pin_mv = vir[16] * 1000
-let taps = vector(15)
-let taps[0] = v(t1)[16]
-let taps[1] = v(t2)[16]
-let taps[2] = v(t3)[16]
-let taps[3] = v(t4)[16]
-let taps[4] = v(t5)[16]
-let taps[5] = v(t6)[16]
-let taps[6] = v(t7)[16]
-let taps[7] = v(t8)[16]
-let taps[8] = v(t9)[16]
-let taps[9] = v(t10)[16]
-let taps[10] = v(t11)[16]
-let taps[11] = v(t12)[16]
-let taps[12] = v(t13)[16]
-let taps[13] = v(t14)[16]
-let taps[14] = v(t15)[16]
 let ideal = (vector(15) + 1) / 16 * fs[16]
 let tap_dev_max_uv = vecmax(abs(taps - ideal)) * 1e6
 print span_down_pct span_up_pct step_max_pct step_min_pct

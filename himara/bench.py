@@ -85,6 +85,14 @@ def deck_head(s, title, trim_code, at_trim_conditions=False):
     return lines, vdd, vddd
 
 
+def latch_nodesets(vddd, pairs):
+    """A .nodeset line that starts each SR latch with Q low. In reset an SR latch holds either
+    state, and without a guess gmin stepping failed on the whole core at slow."""
+    if not pairs:
+        raise ValueError("no SR latch to set")
+    return ".nodeset " + " ".join(f"v({q})=0 v({qb})={vddd}" for q, qb in pairs)
+
+
 def core_instance():
     q = " ".join(f"q{k}" for k in range(1, 16))
     return (f"xcore vin iref trim4 trim3 trim2 trim1 trim0 clk clko trk_i rst_i lat_i eq_i {q} "

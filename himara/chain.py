@@ -10,7 +10,7 @@ and in the levels deck of the same die.
 
 from himara import bench, measure
 
-STEP = 1.0 / 101.5           # one trim step, as a share of the middle full scale (86u + 15.5u)
+STEP = 1.0 / 102.5           # one trim step, as a share of the middle full scale (87u + 15.5u)
 TOP_TRANSITION = 0.375       # ideal transition 15, volts
 
 # values each kit device draws in a mismatch run, counted on this kit's ngspice models: a MOS
@@ -130,6 +130,7 @@ def chain_deck(s, vin, trim_code, title, at_trim_conditions, tconv=bench.T_CONV)
         "LAT": "lat", "Q": "q15", "QB": "qb15",
         "VDDA": "vdda", "VSSA": "0", "VDDD": "vddd", "VSSD": "0"}, cells))
     lines.append(f"cq15 q15 0 {bench.Q_WIRE}")
+    lines.append(bench.latch_nodesets(vddd, [("q15", "qb15")]))
     return lines, vdd, vddd
 
 

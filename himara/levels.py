@@ -59,6 +59,7 @@ def levels_deck(s, vins, trim_code, title, tconv=bench.T_CONV):
     lines += [f"xs{k} vh{k} t{k} vbp vlb rst eq lat q{k} qb{k} vdda 0 vddd 0 himara_slice"
               for k in range(1, N + 1)]
     lines += [f"cq{k} q{k} 0 {bench.Q_WIRE}" for k in range(1, N + 1)]
+    lines.append(bench.latch_nodesets(vddd, [(f"q{k}", f"qb{k}") for k in range(1, N + 1)]))
     for k in range(2, N + 1):
         lines += [f"xth{k} vin{k} vh{k} trk{k} trkb{k} vdda 0 himara_th",
                   f"xph{k} 0 clko{k} trk_i 0 0 0 trk{k} trkb{k} rst{k} lat{k} eq{k} "

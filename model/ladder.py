@@ -1,11 +1,11 @@
 import numpy as np
 
 SEGMENTS = 16
-FIXED_UNITS = 86            # the DAC's fixed branch, in units
+FIXED_UNITS = 87            # the DAC's fixed branch, in units
 
 
 def dac_current(unit_current, code):
-    """I = u (86 + code): the fixed branch and the binary branches steered to TOP."""
+    """I = u (87 + code): the fixed branch and the binary branches steered to TOP."""
     return unit_current * (FIXED_UNITS + int(code))
 
 

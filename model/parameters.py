@@ -47,7 +47,7 @@ class Parameters:
     # ladder and trim DAC
     segment_ohm: float
     gradient: float             # step of segment resistance from one segment to the next, / R_seg
-    unit_current: float         # the DAC sends unit x (86 + code) into TOP
+    unit_current: float         # the DAC sends unit x (87 + code) into TOP
     trim_code: int
 
     # track-and-hold: VH = hold(VIN) while holding, tau(VH) while tracking

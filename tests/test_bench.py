@@ -109,3 +109,10 @@ def test_session_time_out_raises(tmp_path):
 def test_session_bad_deck_raises(tmp_path):
     with pytest.raises(RuntimeError):
         bench.Session("* bad\nx1 a b no_such_subckt\n", tmp_path / "c.sp").command("op")
+
+
+def test_latch_nodesets_start_q_low():
+    line = bench.latch_nodesets(1.08, [("q1", "xcore.qb1"), ("q15", "xcore.qb15")])
+    assert line == ".nodeset v(q1)=0 v(xcore.qb1)=1.08 v(q15)=0 v(xcore.qb15)=1.08"
+    with pytest.raises(ValueError):
+        bench.latch_nodesets(1.2, [])

@@ -199,7 +199,7 @@ GAIN = 400.0
 
 def _synthetic_run():
     tconv, lead, vddd, code = 10e-9, blocks.LEAD, 1.2, 17
-    current = 3e-6 * (86 + code)
+    current = 3e-6 * (87 + code)
     taps = list(model.ladder.taps(82.0, 0.001, current))
     top = 16 * 82.0 * current
     stop = (2 + blocks.LAT_AT) * tconv - lead + blocks.REGENERATION
@@ -260,7 +260,7 @@ def test_slice_figures_known_answers():
     tap = f["taps"][0]
     offsets = model.comparator.polynomial(f["offset"], [t for t, _ in f["trips"]])
     assert offsets == pytest.approx([TRIPS[k] for k in blocks.SLICES], abs=2e-6)
-    assert tap == pytest.approx(model.ladder.taps(82.0, 0.001, 3e-6 * 103)[0])
+    assert tap == pytest.approx(model.ladder.taps(82.0, 0.001, 3e-6 * 104)[0])
 
 
 def test_slice_figures_missing_wave():

@@ -18,7 +18,7 @@ IDEAL_LEVELS = LSB * np.arange(1, 16)
 
 def ideal(**changes):
     """An ideal converter at trim code 16: TOP at 0.4 V, no offset, noise or memory."""
-    values = dict(segment_ohm=82.0, gradient=0.0, unit_current=LSB / (82.0 * (86 + 16)),
+    values = dict(segment_ohm=82.0, gradient=0.0, unit_current=LSB / (82.0 * (87 + 16)),
                   trim_code=16, hold=(0.0, 1.0, 0.0), ktc_noise=0.0, track_levels=(0.0, 0.4),
                   track_tau=(0.0, 0.0), offset=(0.0, 0.0, 0.0), memory=(0.0, 0.0, 0.0),
                   comparator_noise=0.0, regeneration_tau=50e-12, decision_time=0.4e-9,
@@ -104,11 +104,11 @@ def test_ladder_fit_bad_input(taps, current):
 
 
 def test_dac_current_and_trim_code():
-    assert ladder.dac_current(1e-6, 16) == pytest.approx(102e-6)
-    assert ladder.dac_current(1e-6, 0) == pytest.approx(86e-6)
+    assert ladder.dac_current(1e-6, 16) == pytest.approx(103e-6)
+    assert ladder.dac_current(1e-6, 0) == pytest.approx(87e-6)
     p = ideal()
     t17 = model.transition_levels(p, 17)
-    assert t17 / IDEAL_LEVELS == pytest.approx(np.full(15, 103 / 102))
+    assert t17 / IDEAL_LEVELS == pytest.approx(np.full(15, 104 / 103))
 
 
 # offsets and the track-and-hold's static transfer

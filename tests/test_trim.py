@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import model  # noqa: E402
 from himara import bench, chain, trim  # noqa: E402
 
-STEP = 1 / 101.5           # full-scale step of one trim code, share of the middle
+STEP = 1 / 102.5           # full-scale step of one trim code, share of the middle
 
 
 def test_level_half_a_step_below_the_top_transition():
@@ -150,7 +150,7 @@ def test_on_chain_out_of_range_raises(monkeypatch, tmp_path, offset):
 
 # on the model
 def _model_die(segment_ohm):
-    """A model die whose T15 is 15 x R_seg x u (86 + code) with u = 3 uA."""
+    """A model die whose T15 is 15 x R_seg x u (87 + code) with u = 3 uA."""
     return model.Parameters(
         segment_ohm=segment_ohm, gradient=0.0, unit_current=3e-6, trim_code=16,
         hold=(0.0, 1.0, 0.0), ktc_noise=0.0, track_levels=(0.0, 0.4), track_tau=(0.0, 0.0),
@@ -159,7 +159,7 @@ def _model_die(segment_ohm):
 
 
 def _segment_for(t15, code):
-    return t15 / (15 * 3e-6 * (86 + code))
+    return t15 / (15 * 3e-6 * (87 + code))
 
 
 @pytest.mark.parametrize("target", [1, 16, 31])
