@@ -3,7 +3,7 @@ export PLATFORM    = ihp-sg13g2
 
 HIMARA := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
-export VERILOG_FILES = $(HIMARA)/rtl/himara_ctrl.sv
+export VERILOG_FILES = $(HIMARA)/rtl/himara_ctrl.sv $(HIMARA)/rtl/himara_clock_gate.sv
 export SDC_FILE      = $(HIMARA)/flow/himara_ctrl.sdc
 export HIMARA_SDC    = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
@@ -17,9 +17,12 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# the kit's fanout limit of 8 holds on the clock tree too
-export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
+# The kit's fanout limit of 8 holds on the clock tree too. The tree is built on clk alone, so each
+# clock gate drives its four registers itself: trees behind the gates put two buffer levels after
+# each gate and, to balance them, delay buffers before the ungated registers, which took TRK, DCLK
+# and EQ 0.13 ns past their half-period bound at slow.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -clk_nets clk
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(HIMARA)/flow/post_cts.tcl
 

@@ -45,11 +45,12 @@ HIMARA_CORNER=slow HIMARA_PERIOD=1.666667 report slow_600mhz
 HIMARA_CORNER=fast HIMARA_PERIOD=1.666667 report fast_600mhz
 
 # The routed netlist over the staircase in Icarus, for the power report. The kit's Verilog models
-# use specify paths that Icarus rejects, so each cell is modelled from its Liberty function.
+# use specify paths that Icarus rejects, so each cell is modelled from its Liberty function, and
+# the clock gate, whose function the Liberty gives as a state table, from flow/sg13g2_lgcp_1.v.
 typical="$PLATFORM_DIR/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 yosys -q -p "read_liberty -ignore_miss_func $typical; write_verilog -noattr $out/cells.v"
 iverilog -g2012 -o "$out/activity.vvp" "$root/tb/himara_ctrl_activity_tb.sv" "$out/himara_ctrl.v" \
-  "$out/cells.v"
+  "$out/cells.v" "$root/flow/sg13g2_lgcp_1.v"
 log="$out/activity.log"
 (cd "$out" && vvp -n activity.vvp "+activity=$out/activity.vcd") > "$log"
 if ! grep -q '^conversions = 40$' "$log" || ! grep -q '^wrong_codes = 0$' "$log"; then

@@ -3,7 +3,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONTROLLER = ROOT / "rtl" / "himara_ctrl.sv"
+CONTROLLER = (ROOT / "rtl" / "himara_ctrl.sv", ROOT / "rtl" / "himara_clock_gate.sv")
 FINISH = re.compile(r"\$finish called at \d+")
 
 
@@ -20,7 +20,7 @@ def count(text, name):
     return int(found[0])
 
 
-def simulate(bench, folder, sources=(CONTROLLER,), timeout_s=300):
+def simulate(bench, folder, sources=CONTROLLER, timeout_s=300):
     """Compile a testbench with the controller in Icarus and run it in `folder`; return its log.
     A compiler message of any kind, a non-zero exit, a time-out or a run that never reaches
     $finish raises."""

@@ -12,11 +12,12 @@ module himara_ctrl (
     output logic        dclk
 );
 
-  // reset synchroniser
+  // reset synchroniser, on the settling clock below
   logic [1:0] rsync;
   logic       rn;
+  logic       settle_clk;
 
-  always_ff @(posedge clk or negedge rstn) begin
+  always_ff @(posedge settle_clk or negedge rstn) begin
     if (!rstn) rsync <= 2'b00;
     else       rsync <= {rsync[0], 1'b1};
   end
@@ -50,48 +51,82 @@ module himara_ctrl (
     binary = b;
   endfunction
 
-  // At a rising edge ph still holds the clock period that ends there (0 to 3 within a
-  // conversion), so each output is loaded with its value for period ph + 1. lat is high only in
-  // period 3, so it also marks the edge at which a conversion's decision is complete.
   logic [1:0]  ph;
   logic        decided;  // the comparators have decided since reset
   logic        vld;      // dout holds a conversion's code
   logic [3:0]  captured; // Gray code of the votes
+  logic        eq_n;     // high 8.75 - 11.25 ns
 
+  // Each gate holds its enable while the clock is high, so a gated clock carries only whole clock
+  // pulses. capture_clk pulses from 10.0 to 11.25 ns after LAT's period, and the capture takes its
+  // falling edge. dout_clk pulses at 12.5 ns after RST's period. settle_clk runs from reset until
+  // vld is set.
+  logic capture_clk, dout_clk;
+
+  himara_clock_gate u_settle_gate (
+      .clk   (clk),
+      .enable(!vld),
+      .gated (settle_clk)
+  );
+
+  himara_clock_gate u_capture_gate (
+      .clk   (clk),
+      .enable(lat),
+      .gated (capture_clk)
+  );
+
+  himara_clock_gate u_dout_gate (
+      .clk   (clk),
+      .enable(rst),
+      .gated (dout_clk)
+  );
+
+  // At a rising edge ph still holds the clock period that ends there (0 to 3 within a
+  // conversion), so each output is loaded with its value for period ph + 1. lat is high only in
+  // period 3, so it also marks the edge at which a conversion's decision is complete.
   always_ff @(posedge clk or negedge rn) begin
     if (!rn) begin
-      ph      <= 2'd3;  // the first edge after release starts period 0
-      trk     <= 1'b1;  // in reset the comparators idle in offset storage and VH tracks
-      rst     <= 1'b1;
-      lat     <= 1'b0;
-      decided <= 1'b0;
-      dout    <= 4'd0;
-      vld     <= 1'b0;
-      dclk    <= 1'b0;
+      ph  <= 2'd3;  // the first edge after release starts period 0
+      trk <= 1'b1;  // in reset the comparators idle in offset storage and VH tracks
+      rst <= 1'b1;
+      lat <= 1'b0;
     end else begin
       ph  <= ph + 2'd1;
       trk <= (ph == 2'd3) || (ph == 2'd0);    // high in periods 0, 1
       rst <= (ph == 2'd3);                    // high in period 0
       lat <= (ph == 2'd2);                    // high in period 3
-      if (lat) decided <= 1'b1;
-      // captured changes only at 11.25 ns, so DOUT changes only at 12.5 ns
-      dout <= binary(captured);
-      if (ph == 2'd0 && decided) vld <= 1'b1;
-      dclk <= vld && ((ph == 2'd1) || (ph == 2'd2));  // high in periods 2, 3
     end
   end
 
-  // falling-edge side
-  logic eq_n;           // high 8.75 - 11.25 ns
-
-  always_ff @(negedge clk or negedge rn) begin
+  always_ff @(posedge settle_clk or negedge rn) begin
     if (!rn) begin
-      eq_n     <= 1'b0;
-      captured <= 4'd0;
+      decided <= 1'b0;
+      vld     <= 1'b0;
     end else begin
-      eq_n <= lat;                            // 8.75 ns
-      if (eq_n) captured <= gray(majority3(q));  // 11.25 ns, the edge that ends eq_n
+      if (lat) decided <= 1'b1;
+      if (ph == 2'd0 && decided) vld <= 1'b1;
     end
+  end
+
+  // DCLK is high in periods 2 and 3 once a code is held. vld rises only at an edge that leaves trk
+  // high, and reset lowers vld as it raises trk, so DCLK cannot glitch.
+  assign dclk = vld & ~trk;
+
+  // captured changes only at 11.25 ns, so DOUT changes only at 12.5 ns
+  always_ff @(posedge dout_clk or negedge rn) begin
+    if (!rn) dout <= 4'd0;
+    else     dout <= binary(captured);
+  end
+
+  // falling-edge side
+  always_ff @(negedge clk or negedge rn) begin
+    if (!rn) eq_n <= 1'b0;
+    else     eq_n <= lat;                     // 8.75 ns
+  end
+
+  always_ff @(negedge capture_clk or negedge rn) begin
+    if (!rn) captured <= 4'd0;
+    else     captured <= gray(majority3(q));  // 11.25 ns, the edge that ends eq_n
   end
 
   // eq rises with lat's fall and falls 1.25 ns later; each slice holds its own equalizer on until
