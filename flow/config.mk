@@ -22,7 +22,7 @@ export SETUP_SLACK_MARGIN = 0.1
 # each gate and, to balance them, delay buffers before the ungated registers, which took TRK, DCLK
 # and EQ 0.13 ns past their half-period bound at slow.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
-  -sink_clustering_size 8 -clk_nets clk
+  -sink_clustering_size 8 -clk_nets clk -no_insertion_delay -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(HIMARA)/flow/post_cts.tcl
 

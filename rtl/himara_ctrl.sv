@@ -51,7 +51,7 @@ module himara_ctrl (
     binary = b;
   endfunction
 
-  logic [1:0]  ph;
+  logic        started;  // the first edge after release has passed
   logic        decided;  // the comparators have decided since reset
   logic        vld;      // dout holds a conversion's code
   logic [3:0]  captured; // Gray code of the votes
@@ -81,30 +81,33 @@ module himara_ctrl (
       .gated (dout_clk)
   );
 
-  // At a rising edge ph still holds the clock period that ends there (0 to 3 within a
-  // conversion), so each output is loaded with its value for period ph + 1. lat is high only in
-  // period 3, so it also marks the edge at which a conversion's decision is complete.
+  // The phases are their own state: {trk, rst, lat} is 110, 100, 000 and 001 in periods 0 to 3 of
+  // a conversion, and each rising edge loads the next period's. The first edge after release loads
+  // the reset state again, which is period 0's, so that it starts period 0. Any other state
+  // returns to the sequence at the next edge.
   always_ff @(posedge clk or negedge rn) begin
     if (!rn) begin
-      ph  <= 2'd3;  // the first edge after release starts period 0
       trk <= 1'b1;  // in reset the comparators idle in offset storage and VH tracks
       rst <= 1'b1;
       lat <= 1'b0;
     end else begin
-      ph  <= ph + 2'd1;
-      trk <= (ph == 2'd3) || (ph == 2'd0);    // high in periods 0, 1
-      rst <= (ph == 2'd3);                    // high in period 0
-      lat <= (ph == 2'd2);                    // high in period 3
+      trk <= !started || lat || (trk && rst);       // high in periods 0, 1
+      rst <= !started || lat;                       // high in period 0
+      lat <= started && !trk && !rst && !lat;       // high in period 3
     end
   end
 
+  // lat is high only in period 3 and rst only in period 0, so they mark the edges at which a
+  // conversion's decision is complete and at which its code enters DOUT
   always_ff @(posedge settle_clk or negedge rn) begin
     if (!rn) begin
+      started <= 1'b0;
       decided <= 1'b0;
       vld     <= 1'b0;
     end else begin
+      started <= 1'b1;
       if (lat) decided <= 1'b1;
-      if (ph == 2'd0 && decided) vld <= 1'b1;
+      if (rst && decided) vld <= 1'b1;
     end
   end
 
