@@ -11,9 +11,10 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 SYMBOLS    := $(wildcard xschem/*.sym)
 
 .PHONY: all netlists layout staircase check unit signoff crossings clean
-all: netlists rtl layout
+all: netlists rtl layout routed
 
 include mk/rtl.mk
+include mk/flow.mk
 
 netlists: $(NETLISTS)
 

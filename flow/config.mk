@@ -17,10 +17,10 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# The kit's fanout limit of 8 holds on the clock tree too. The tree is built on clk alone, so each
-# clock gate drives its four registers itself: trees behind the gates put two buffer levels after
-# each gate and, to balance them, delay buffers before the ungated registers, which took TRK, DCLK
-# and EQ 0.13 ns past their half-period bound at slow.
+# The kit's fanout limit of 8 holds on the clock tree too. The tree is built on clk alone, as one
+# tree for the clock gates and the ungated registers and without dummy loads, so each gate drives
+# its four registers itself. CTS's trees behind the gates and its separate tree for the gates,
+# balanced by delay buffers, took TRK, DCLK and EQ 0.13 ns past their half-period bound at slow.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
   -sink_clustering_size 8 -clk_nets clk -no_insertion_delay -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1

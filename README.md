@@ -163,7 +163,8 @@ last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off (
 that everything that failed stands in signoff/pending, with its reason).
 
     make             # netlists from xschem, the controller's co-simulation image, the drawn
-                     # slice (layout/himara_slice.tcl in Magic) and its extraction
+                     # slice (layout/himara_slice.tcl in Magic) and its extraction, and the
+                     # routed controller with its typical-corner SPEF (build/flow/)
     make check       # the unit tests of the measurement code (pytest), then `signoff run` on
                      # each configuration in signoff/
     make staircase   # the whole converter at the typical corner: trim, then 40 conversions
@@ -171,6 +172,8 @@ that everything that failed stands in signoff/pending, with its reason).
     make rtl-bench   # the controller's self-checking bench and reset test in Icarus
     make flow        # the controller through the kit's OpenROAD flow, timed at slow and fast
     make lat-to-q    # LAT to Q on transistors at slow and fast, the figures of the flow's SDC
+    make ctrl-power  # the routed controller's power on transistors at tt over the staircase's
+                     # conversions, its comparators ideal
 
 `bash .ci/run` checks for the tools, installs the Python packages it imports, runs `make` and
 `make check`, and prints signoff/pending and its own wall time.
@@ -182,11 +185,11 @@ that everything that failed stands in signoff/pending, with its reason).
 | layout/ | himara_slice.tcl, the Magic script that draws the comparator slice, and merge_fingers.py, which merges each device's fingers in its extraction |
 | xschem/ | the leaf cells: himara_th, himara_ladder, himara_trimdac, himara_vlb, himara_preamp, himara_front, himara_latch, himara_slice, himara_phases |
 | spice/himara_core.spice | the hand-written top level of the analog core |
-| rtl/ | himara_ctrl.sv, the controller, and its co-simulation wrapper |
+| rtl/ | himara_ctrl.sv, the controller, himara_clock_gate.sv, its clock gate, and its co-simulation wrapper |
 | tb/ | the controller's self-checking bench around a model of the converter, and its reset test |
 | flow/ | the controller's flow: ORFS design configuration, SDC, hooks, run.sh and the timing script |
-| benches/ | ngspice decks (trim, th, slice, headroom), command benches (staircase, fullscale, levels) and crossings.toml, the extra corners of `make crossings` |
-| himara/ | measurement code: code counting, edge sampling, bisection, DNL/INL, the tester's trim routine, the lighter chain, the levels deck, the block simulations that give the model its parameters, an ngspice session driven through a pipe |
+| benches/ | ngspice decks (trim, th, slice, headroom), command benches (staircase, fullscale, levels, ctrl_power), crossings.toml, the extra corners of `make crossings`, and ctrl_power.toml, the configuration of `make ctrl-power` |
+| himara/ | measurement code: code counting, edge sampling, bisection, DNL/INL, the tester's trim routine, the lighter chain, the levels deck, the block simulations that give the model its parameters, an ngspice session driven through a pipe, the routed controller's power on transistors |
 | model/ | the Python model of errors and noise: transition levels from the ladder, the comparators' offsets and the T/H's transfer, and the SNDR of a 49 MHz sine with tracking, kT/C, comparator noise, memory and metastability |
 | tests/ | unit tests of that code and of the model; tests/cases/ holds the inputs they read and the planted faults |
 | signoff/ | himara.toml (cells, benches, faults), the locked himara.limits.toml, slice.toml (the drawn slice's DRC, LVS and own row) and pending |
