@@ -469,3 +469,62 @@ schematic netlists, not a sign-off bench.
     loaded machine, one staircase at tt passed the bench's 1800 s limit on its ngspice run. Fix:
     merged fingers (note 49) and an hour's guard; in the CI run of commit 3796342 the four
     staircases took 19.9 CPU-minutes a run on average.
+
+## The controller's clocks and power
+
+74. **Every register on the 400 MHz clock.** All nineteen registers took every edge, although
+    within a conversion only TRK, RST, LAT and the falling-edge register behind EQ need them. On
+    transistors the routed controller drew 0.429 mW at tt over the staircase's conversions (note
+    77), which the macro's 2.6 mW cannot carry beside the core's 2.4 to 2.55 mW. Fix: the capture's
+    four registers and DOUT's four take one edge a conversion through the kit's clock gate
+    sg13g2_lgcp_1, enabled by LAT and RST a full period ahead. The gate holds its enable while the
+    clock is high, so a gated clock carries only whole pulses. The synchroniser, decided, vld and a
+    new started register run on a third gate from reset until vld is set. DCLK is vld AND NOT TRK:
+    vld rises only at an edge that leaves TRK high, so DCLK cannot glitch. The phase counter is
+    gone, since TRK, RST and LAT step through their four states themselves, and started makes the
+    first edge after release keep the reset state, as the counter did. Four registers remain on
+    the ungated clock. The self-checking bench and the reset test pass unchanged.
+
+75. **The kit's clock gate in Icarus.** Icarus rejects the kit's Verilog model, so
+    rtl/himara_clock_gate.sv instantiates sg13g2_lgcp_1 where SYNTHESIS is defined, as the flow's
+    slang frontend defines it, and otherwise holds the cell's latch and AND. yosys writes no model
+    of the cell from its Liberty, whose latch is a state table, so flow/sg13g2_lgcp_1.v stands for
+    it in the routed netlist's activity run.
+
+76. **Clock trees behind the gates broke the output bound.** With CTS's defaults each gated clock
+    got a tree of two buffers, the gates got a tree of their own, and CTS balanced the ungated
+    registers against them with two delay buffers. TRK's clock then arrived 0.69 ns after CLK, and
+    TRK, DCLK and EQ missed their half-period bound at slow by up to 0.128 ns. Fix: CTS_ARGS builds
+    the tree on clk alone, so each gate drives its registers, as one tree for the gates and the
+    ungated registers (-no_insertion_delay) and without dummy loads. The tree has three buffers
+    where CTS's defaults built eighteen, and the hold repair placed three delay cells where it had
+    placed one.
+
+77. **Figures before and after.** The flow bench (`signoff sim signoff/himara.toml flow`) on the
+    design of commit 45ee485 read setup slack 0.068 ns and hold slack 0.347 ns at slow, 0.737 and
+    0.118 ns at fast, and report_power 0.753 mW. On the design of commit b6d7518 it read 0.011 and
+    0.385 ns at slow, 0.704 and 0.131 ns at fast, 0 violations and report_power 0.339 mW, of
+    which registers 0.183, logic 0.063 and the clock tree 0.094 mW. The worst setup path is still
+    the Gray to binary conversion in its half period. At 600 MHz the setup slack at slow went from
+    -0.454 to -0.405 ns. On transistors, `make ctrl-power` read 0.4303 mW before and 0.2244 mW
+    after. Commit 8782909, with the gates but the phase counter and CTS's separate trees of gates
+    and registers, read 0.3526 mW and report_power 0.513 mW. Over conversions 2 to 9 of the
+    final netlist, with each group of cells on its own supply in a scratch copy of the deck, the
+    registers took 78 uW, the clock tree 52, the three gates 30, the output buffers 28, the logic
+    27 and the clock inverters 8 uW.
+
+78. **The controller's power on transistors.** himara/ctrl_power.py puts the routed netlist on the
+    kit's transistor cells, drops fillers without devices, lumps each net's SPEF capacitance to
+    ground and plays a record of Q1 to Q15 back through PWL sources. CLK comes through a kit
+    sg13g2_buf_4 on a supply of its own, as the core's clock buffer drives it, so only the
+    controller's VDDD is counted. `make` runs the flow once into build/flow for the routed netlist
+    and the typical-corner SPEF (51 CPU-s on this design). The flow bench keeps running the flow
+    itself: it costs under a CPU-minute, and a bench that timed build/flow would time whatever
+    make built last. The deck runs at reltol 1e-3 with a 100 ps step. On the design of commit
+    45ee485 that read 0.4303 mW in 6.3 CPU-minutes, against 0.4294 mW in 16.6 CPU-minutes at the
+    sign-off's 1e-4 and a 10 ps step. The final design's run took 6.0 CPU-minutes. The record of
+    `make ctrl-power` is ideal: each Q moves 0.7 ns after LAT with 0.1 ns edges. A scratch copy of
+    the final design's deck that also wrote DOUT, DCLK and the phases read the ideal code at all
+    38 DCLK rises up to conversion 39, with every phase edge 0.6 to 0.7 ns after its source clock
+    edge. The staircase does not call the function yet, so no run has added the controller to the
+    power row.
