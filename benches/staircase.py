@@ -12,11 +12,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from himara import bench, measure                      # noqa: E402
+from himara import bench, ctrl_power, measure          # noqa: E402
 from himara import trim                                 # noqa: E402
 
 JUMP_CODES = [15, 0, 15, 7, 0, 14, 1, 8]               # low, middle and high, both directions
 LSB = measure.LSB_V
+FLOW = bench.ROOT / "build" / "flow"
 
 
 def conversion_starts(s, n):
@@ -54,22 +55,25 @@ def main():
               bench.latch_nodesets(vddd, [(f"q{k}", f"xcore.qb{k}") for k in range(1, 16)])]
     lines += bench.controller_lines(vddd)
     taps = " ".join(f"v(xcore.t{k})" for k in range(1, 16))
+    qs = " ".join(f"v(q{k})" for k in range(1, 16))
     # reltol 1e-3 for this long run (the sign-off options' 1e-4 doubles its time): the codes rest
     # on 6.25 mV margins, three orders of magnitude above that tolerance
     lines += [".option reltol=1e-3", f".tran 100p {t_stop:.6e}",
               ".control",
-              "save v(dout3) v(dout2) v(dout1) v(dout0) v(dclk) v(trk_i) i(vdda) i(vddd) " + taps,
+              "save v(dout3) v(dout2) v(dout1) v(dout0) v(dclk) v(trk_i) i(vdda) i(vddd) " + taps
+              + " " + qs,
               "run",
               f"meas tran ia avg i(vdda) from={starts[0]:.6e} to={starts[32]:.6e}",
               f"meas tran id avg i(vddd) from={starts[0]:.6e} to={starts[32]:.6e}",
-              f"let power_mw = -(ia * {vdd} + id * {vddd}) * 1000",
-              "echo \"power_mw = $&power_mw\"",
+              f"let core_power_mw = -(ia * {vdd} + id * {vddd}) * 1000",
+              "echo \"core_power_mw = $&core_power_mw\"",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata stair.txt v(dout3) v(dout2) v(dout1) v(dout0) v(dclk) v(trk_i) " + taps,
+              "wrdata q.txt " + qs,
               ".endc"]
     # the whole core on the extracted slices runs about 20 CPU-minutes a corner
     log = bench.run_ngspice("\n".join(lines), s.dir / "staircase.sp", timeout_s=3600)
-    power_mw = bench.measured(log, "power_mw")
+    core_mw = bench.measured(log, "core_power_mw")
 
     names = ["dout3", "dout2", "dout1", "dout0", "dclk", "trk_i"] + [f"xcore.t{k}" for k in range(1, 16)]
     d = measure.read_wrdata(s.dir / "stair.txt", names)
@@ -122,7 +126,15 @@ def main():
     print("expected: " + " ".join(str(c) for c in expected))
     print(f"code_faults = {code_faults}")
     print(f"wrong_codes = {wrong}")
-    print(f"power_mw = {power_mw:.4f}")
+    print(f"core_power_mw = {core_mw:.4f}")
+    # the macro's power row holds at tt and 100 MS/s: there the routed controller runs on
+    # transistors with the comparators' outputs of this run
+    if s.corner == "tt" and s.fclk == 400e6:
+        controller_mw = ctrl_power.power_mw(FLOW / "himara_ctrl.v", FLOW / "typ.spef",
+                                            s.dir / "q.txt", s.fclk, t_first, t_rstn, vddd,
+                                            (starts[0], starts[32]), s.header, s.dir)
+        print(f"controller_power_mw = {controller_mw:.4f}")
+        print(f"power_mw = {core_mw + controller_mw:.4f}")
     print(f"tap_err_mv = {err * 1e3:.4f}")
 
 

@@ -12,13 +12,15 @@ VSSA vssa 0 0
 IIREF iref 0 10u
 RIREF iref 0 {riref}
 
-* TRIM[4:0] at VDDA or VSSA through 1 kohm, as the core's benches drive them; each code is its own
-* operating point, since a sweep through the bits' steps stalled at single codes
-VT4 t4s 0 0
-VT3 t3s 0 0
-VT2 t2s 0 0
-VT1 t1s 0 0
-VT0 t0s 0 0
+* TRIM[4:0] at VDDA or VSSA through 1 kohm, as the core's benches drive them. The swept code moves
+* the bits between integers over 0.4 of a code, so each integer is one code with full levels and
+* the sweep never steps through a discontinuity, where it stalled at single codes.
+VCODE code 0 0
+BT0 t0s 0 V = {vdd}*((floor(floor(v(code))/1) - 2*floor(floor(v(code))/2)) + min(max((v(code) - floor(v(code)) - 0.3)/0.4, 0), 1)*((floor((floor(v(code))+1)/1) - 2*floor((floor(v(code))+1)/2)) - (floor(floor(v(code))/1) - 2*floor(floor(v(code))/2))))
+BT1 t1s 0 V = {vdd}*((floor(floor(v(code))/2) - 2*floor(floor(v(code))/4)) + min(max((v(code) - floor(v(code)) - 0.3)/0.4, 0), 1)*((floor((floor(v(code))+1)/2) - 2*floor((floor(v(code))+1)/4)) - (floor(floor(v(code))/2) - 2*floor(floor(v(code))/4))))
+BT2 t2s 0 V = {vdd}*((floor(floor(v(code))/4) - 2*floor(floor(v(code))/8)) + min(max((v(code) - floor(v(code)) - 0.3)/0.4, 0), 1)*((floor((floor(v(code))+1)/4) - 2*floor((floor(v(code))+1)/8)) - (floor(floor(v(code))/4) - 2*floor(floor(v(code))/8))))
+BT3 t3s 0 V = {vdd}*((floor(floor(v(code))/8) - 2*floor(floor(v(code))/16)) + min(max((v(code) - floor(v(code)) - 0.3)/0.4, 0), 1)*((floor((floor(v(code))+1)/8) - 2*floor((floor(v(code))+1)/16)) - (floor(floor(v(code))/8) - 2*floor(floor(v(code))/16))))
+BT4 t4s 0 V = {vdd}*((floor(floor(v(code))/16) - 2*floor(floor(v(code))/32)) + min(max((v(code) - floor(v(code)) - 0.3)/0.4, 0), 1)*((floor((floor(v(code))+1)/16) - 2*floor((floor(v(code))+1)/32)) - (floor(floor(v(code))/16) - 2*floor(floor(v(code))/32))))
 RT0 t0s trim0 1k
 RT1 t1s trim1 1k
 RT2 t2s trim2 1k
@@ -30,58 +32,40 @@ XDAC vdda vssa iref trim4 trim3 trim2 trim1 trim0 top vbp himara_trimdac
 XLAD top t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vssa himara_ladder
 
 .control
-let vd = @vdda[dc]
+dc vcode 0 31 0.25
+let codes = length(v(top))
+if codes < 125
+  echo "Error: the trim sweep stopped before code 31"
+end
 let fs = vector(32)
 let mirror = vector(32)
 let casc = vector(32)
 let idd = vector(32)
-let taps = vector(15)
-let iref_pin_mv = 0
 let code = 0
-foreach b4 0 1
-  foreach b3 0 1
-    foreach b2 0 1
-      foreach b1 0 1
-        foreach b0 0 1
-          let level = $b4 * vd
-          alter vt4 dc = $&level
-          let level = $b3 * vd
-          alter vt3 dc = $&level
-          let level = $b2 * vd
-          alter vt2 dc = $&level
-          let level = $b1 * vd
-          alter vt1 dc = $&level
-          let level = $b0 * vd
-          alter vt0 dc = $&level
-          op
-          let fs[code] = v(top) - v(vssa)
-          let mirror[code] = v(vdda) - v(xdac.xf)
-          let casc[code] = v(xdac.yf) - v(top)
-          let idd[code] = -i(vdda)
-          if code = 16
-            let taps[0] = v(t1)
-            let taps[1] = v(t2)
-            let taps[2] = v(t3)
-            let taps[3] = v(t4)
-            let taps[4] = v(t5)
-            let taps[5] = v(t6)
-            let taps[6] = v(t7)
-            let taps[7] = v(t8)
-            let taps[8] = v(t9)
-            let taps[9] = v(t10)
-            let taps[10] = v(t11)
-            let taps[11] = v(t12)
-            let taps[12] = v(t13)
-            let taps[13] = v(t14)
-            let taps[14] = v(t15)
-            let iref_pin_mv = v(iref) * 1000
-          end
-          let code = code + 1
-        end
-      end
-    end
-  end
+while code < 32
+  let fs[code] = v(top)[4 * code] - v(vssa)[4 * code]
+  let mirror[code] = v(vdda)[4 * code] - v(xdac.xf)[4 * code]
+  let casc[code] = v(xdac.yf)[4 * code] - v(top)[4 * code]
+  let idd[code] = -i(vdda)[4 * code]
+  let code = code + 1
 end
+let taps = vector(15)
+let taps[0] = v(t1)[64]
+let taps[1] = v(t2)[64]
+let taps[2] = v(t3)[64]
+let taps[3] = v(t4)[64]
+let taps[4] = v(t5)[64]
+let taps[5] = v(t6)[64]
+let taps[6] = v(t7)[64]
+let taps[7] = v(t8)[64]
+let taps[8] = v(t9)[64]
+let taps[9] = v(t10)[64]
+let taps[10] = v(t11)[64]
+let taps[11] = v(t12)[64]
+let taps[12] = v(t13)[64]
+let taps[13] = v(t14)[64]
+let taps[14] = v(t15)[64]
+let iref_pin_mv = v(iref)[64] * 1000
 let mid = (fs[0] + fs[31]) / 2
 let span_down_pct = (mid - fs[0]) / mid * 100
 let span_up_pct = (fs[31] - mid) / mid * 100

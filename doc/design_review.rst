@@ -404,3 +404,32 @@ done; the findings below came from those runs.
        (layout/merge_fingers.py); the headroom bench finds the preamp's devices by connection.
      - tests/test_merge_fingers.py, tests/test_headroom.py; preamp_saturation on the extracted
        slice.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR-26
+     - serious
+     - The bias chain held a state with no current: 0.8 ms at tt, 18 ms at slow to start.
+     - Bias taken from a small IREF diode through copies cascoded on IREF; the array's diode at
+       20 uA (design notes 79, 81).
+     - startup at every corner.
+   * - DR-27
+     - serious
+     - Trim steps over 1 % on 5 of 6 mismatch dies.
+     - One 4/16 um device a unit at 2 uA, 87 fixed units: step 0.976 % (design note 80).
+     - trim_step, trim_span_down, trim_span_up over 6 dies at every corner.
+   * - DR-28
+     - serious
+     - The macro with its controller drew over 2.6 mW at tt.
+     - Controller on gated clocks; ladder at 2 uA a unit (design notes 74 to 78, 82).
+     - power: staircase.power_mw, the core and the routed controller on transistors.
