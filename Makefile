@@ -65,7 +65,7 @@ signoff: netlists rtl layout
 CROSSINGS := ff_low_supply ss_fast_passives ff_slow_passives
 crossings: netlists rtl
 	@status=0; for c in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml trim th headroom slice --corner $$c --samples 0 \
+	  signoff sim benches/crossings.toml trim startup th headroom slice --corner $$c --samples 0 \
 	    --out build/crossings/$$c || status=1; done; exit $$status
 
 clean:

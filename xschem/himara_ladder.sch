@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {himara_ladder: 16 segments of rppd, each one 4/1.8 um strip: about 122 ohm, 1.96 kohm in all.} -400 -1100 0 0 0.3 0.3 {}
+T {himara_ladder: 16 segments of rppd, each one 4/1.62 um strip: about 122 ohm, 1.96 kohm in all.} -400 -1100 0 0 0.3 0.3 {}
 T {122 ohm at 2 uA a unit: TOP and the taps, loaded by the 15 preamp inputs, relax from the CONNECT kick and are within 1 mV of their DC values at LAT (staircase tap_err_mv). A stiffer ladder costs current that the 2.6 mW limit does not leave.} -400 -1070 0 0 0.25 0.25 {}
 T {1.96 kohm x 102.5 units of 2 uA (the middle of the trim range) = 0.40 V at tt, 27 C; taps k x 25 mV. Bottom and the resistors' substrate terminal on VSSA.} -400 -1045 0 0 0.25 0.25 {}
 T {Strips of w = 4 um, so that one strip a segment matches about as the three 2 um strips did.} -400 -1020 0 0 0.25 0.25 {}
@@ -29,7 +29,7 @@ C {iopin.sym} -400 -300 0 0 {name=p16 lab=T1}
 C {iopin.sym} -400 -260 0 0 {name=p17 lab=VSSA}
 C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=R16
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -41,7 +41,7 @@ N 0 -670 0 -640 {lab=T15}
 C {lab_pin.sym} 0 -640 0 1 {name=l19 sig_type=std_logic lab=T15}
 C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=R15
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -53,7 +53,7 @@ N 200 -670 200 -640 {lab=T14}
 C {lab_pin.sym} 200 -640 0 1 {name=l21 sig_type=std_logic lab=T14}
 C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=R14
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -65,7 +65,7 @@ N 400 -670 400 -640 {lab=T13}
 C {lab_pin.sym} 400 -640 0 1 {name=l23 sig_type=std_logic lab=T13}
 C {sg13g2_pr/rppd.sym} 600 -700 0 0 {name=R13
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -77,7 +77,7 @@ N 600 -670 600 -640 {lab=T12}
 C {lab_pin.sym} 600 -640 0 1 {name=l25 sig_type=std_logic lab=T12}
 C {sg13g2_pr/rppd.sym} 800 -700 0 0 {name=R12
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -89,7 +89,7 @@ N 800 -670 800 -640 {lab=T11}
 C {lab_pin.sym} 800 -640 0 1 {name=l27 sig_type=std_logic lab=T11}
 C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=R11
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -101,7 +101,7 @@ N 1000 -670 1000 -640 {lab=T10}
 C {lab_pin.sym} 1000 -640 0 1 {name=l29 sig_type=std_logic lab=T10}
 C {sg13g2_pr/rppd.sym} 1200 -700 0 0 {name=R10
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -113,7 +113,7 @@ N 1200 -670 1200 -640 {lab=T9}
 C {lab_pin.sym} 1200 -640 0 1 {name=l31 sig_type=std_logic lab=T9}
 C {sg13g2_pr/rppd.sym} 1400 -700 0 0 {name=R9
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -125,7 +125,7 @@ N 1400 -670 1400 -640 {lab=T8}
 C {lab_pin.sym} 1400 -640 0 1 {name=l33 sig_type=std_logic lab=T8}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R8
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -137,7 +137,7 @@ N 0 -370 0 -340 {lab=T7}
 C {lab_pin.sym} 0 -340 0 1 {name=l35 sig_type=std_logic lab=T7}
 C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R7
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -149,7 +149,7 @@ N 200 -370 200 -340 {lab=T6}
 C {lab_pin.sym} 200 -340 0 1 {name=l37 sig_type=std_logic lab=T6}
 C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=R6
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -161,7 +161,7 @@ N 400 -370 400 -340 {lab=T5}
 C {lab_pin.sym} 400 -340 0 1 {name=l39 sig_type=std_logic lab=T5}
 C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R5
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -173,7 +173,7 @@ N 600 -370 600 -340 {lab=T4}
 C {lab_pin.sym} 600 -340 0 1 {name=l41 sig_type=std_logic lab=T4}
 C {sg13g2_pr/rppd.sym} 800 -400 0 0 {name=R4
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -185,7 +185,7 @@ N 800 -370 800 -340 {lab=T3}
 C {lab_pin.sym} 800 -340 0 1 {name=l43 sig_type=std_logic lab=T3}
 C {sg13g2_pr/rppd.sym} 1000 -400 0 0 {name=R3
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -197,7 +197,7 @@ N 1000 -370 1000 -340 {lab=T2}
 C {lab_pin.sym} 1000 -340 0 1 {name=l45 sig_type=std_logic lab=T2}
 C {sg13g2_pr/rppd.sym} 1200 -400 0 0 {name=R2
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X
@@ -209,7 +209,7 @@ N 1200 -370 1200 -340 {lab=T1}
 C {lab_pin.sym} 1200 -340 0 1 {name=l47 sig_type=std_logic lab=T1}
 C {sg13g2_pr/rppd.sym} 1400 -400 0 0 {name=R1
 w=4e-6
-l=1.8e-6
+l=1.62e-6
 model=rppd
 body=VSSA
 spiceprefix=X

@@ -539,34 +539,40 @@ schematic netlists, not a sign-off bench.
     VDDA ramped from 0 V with every node at 0 V, IREF drawn by a 4/2 um NMOS mirror whose
     reference ramps with VDDA) read 40 us at tt and slow, the whole of its window after each ramp,
     and 24.4 us at fast, on the design of commit 45ee485. Fix: no bias node is set through a
-    cascode that it biases. A small diode (5 x 4/4 um) takes IREF, and its copies reach NB and
-    NBC through cascodes whose gates sit on IREF itself; NB sets VC through MN2 and MB, and NBC
-    the NMOS cascodes. Each node then has one state.
+    cascode that it biases. A small diode takes IREF, and its copies set NB and NBC; NB sets VC
+    through MN2 and MB, and NBC the NMOS cascodes. Each node then has one state.
 
 80. **Trim steps over mismatch.** The 2/2 um units, three devices to a unit, spread by about
     0.66 % a unit, and the nominal step of 0.985 % left 1.5 % of a step for mismatch. The 15 to
     16 carry differs by 31 units, so on 5 of 6 dies a step read over 1 % (trim bench, worst
     1.110 % at tt). Fix: 87 fixed units (nominal step 0.976 %, span 15.12 %, the most fixed units
-    that keep the span above 15 %), and a unit of one 4/16 um device at 2 uA, each its own
-    instance. A scratch operating point of 300 such devices at tt spread 0.145 % (0.162 % at
-    1.5 uA, 0.168 % for 4/14 um). Over the 6 dies the largest step reads 0.9834, 0.9834 and
-    0.9831 % at tt, slow and fast, and the spans 15.06 to 15.13 % (`signoff sim
-    signoff/himara.toml trim` on commit b0c79e3). The units need 0.8 V of VSG at tt; the IREF
-    diode, whose matching only sets full scale, runs in moderate inversion so the pin sits at
-    0.47, 0.64 and 0.83 V at slow, tt and fast.
+    that keep the span above 15 %), and a unit of one 5/14 um device at 2 uA, each its own
+    instance. Scratch operating points of 300 devices at tt spread 0.152 % for 5/14 um, 0.145 %
+    for 4/16 um and 0.162 % for 5/13 um; 4/16 um needed 0.83 V of VSG at ss, 1.08 V and 85 C,
+    which left the NMOS sink of note 81 no room below the gate. Over the 6 dies the largest step
+    reads 0.9863, 0.9868 and 0.9856 % at tt, slow and fast, and the spans 15.09 to 15.13 %.
 
-81. **The array's gate settled in 9 to 10 us.** The 128 units put about 90 pF on the mirror gate,
-    and with the IREF diode driving it at 10 uA the gate's time constant was about 1.4 us at
-    slow. With VC broken out of its loop as in note 79 but the array on IREF, the startup bench
-    read 8.7, 10.3 and 9.4 us at tt, slow and fast. A start-up branch that pulled the gate down
-    during the ramp ended early or overshot, and the recovery from below took as long. Fix: the
-    array has its own diode, 10 units at 20 uA, drawn by an NMOS sink from NB, so its gm is
-    twice that of a 10 uA diode; the bench reads 6.5, 6.4 and 6.6 us. The sink's drain is the
-    gate itself, VDDA less 0.8 V, which moves with VDDA: uncascoded it moved full scale by 4.5 %
-    between 1.08 and 1.32 V, so the sink and the NB diode are cascoded with a low-voltage bias
-    (NBC), which leaves 0.7 %.
+81. **The array's gate settled in 9 to 10 us.** The 128 units put about 100 pF on the mirror
+    gate, and with the IREF diode driving it at 10 uA the gate's time constant was about 1.4 us at
+    slow: the startup bench read 8.7, 10.3 and 9.4 us at tt, slow and fast with VC already out of
+    its loop. A start-up branch that pulled the gate down during the ramp ended early or
+    overshot, and the recovery from below took as long. Fix: the array has its own diode, 10
+    units at 20 uA, drawn by an NMOS sink from NB, so its gm is twice that of a 10 uA diode; the
+    bench reads 5.5, 5.4 and 5.8 us.
 
-82. **The ladder's current and the taps at LAT.** To pay for the controller's power (note 74) the
+82. **Full scale moved with supply and temperature through the copies.** The sink's drain is the
+    gate itself, VDDA less VSG, which moves with VDDA: uncascoded it moved full scale by 4.5 %
+    between 1.08 and 1.32 V, so the sink, the NB diode and the tail bias mirror are cascoded by
+    NBC. A first cascode bias left MN1C and then MNKC out of saturation at ss, 1.08 V and 85 C,
+    and the IREF diode's copies, their drains held 0.15 V below VDDA by cascodes on IREF, ran
+    near triode while the diode did not: the fullscale bench read -0.325 to +0.425 LSB over its
+    twelve points, 3 % of full scale from -20 to 85 C. Fix: NMOS units of 2/8 um, so that the
+    cascoded diode leaves its cascode saturated, and a cascode (MRPC) under the IREF diode as
+    under each copy, so that the diode and its copies share one VSD. Full scale then moves 0.3 %
+    from -20 to 85 C and 0.6 to 0.9 % from 1.08 to 1.32 V at the code of 9 (scratch operating
+    points). The ladder, fed now by exactly 2 uA a unit, has segments of one 4/1.62 um strip.
+
+83. **The ladder's current and the taps at LAT.** To pay for the controller's power (note 74) the
     ladder went from 3 to 2 uA a unit. A first cut at 1.54 uA a unit (2.6 kohm) with 3/0.5 um
     cascodes read tap_err_mv 6.5 mV at tt on the staircase: with VIN near 0 every comparator's
     CONNECT kick pulls the taps, and T15 still sat 7 mV low at LAT, because the ladder and the
@@ -574,11 +580,6 @@ schematic netlists, not a sign-off bench.
     read T15 -4.0 mV at LAT with 0.8/0.5 um cascodes and -1.5 mV with those cascodes at 2 uA a
     unit (1.96 kohm). The staircase then read tap_err_mv 1.86 mV at tt and 2.65 mV at slow,
     against 0.18 and 0.31 mV on the 3 uA ladder and the plan's budget of 2 mV; exact_codes holds.
-
-83. **The tails lost 10 % with the cascoded mirror.** MN3 now sits under a cascode, and with the
-    nine units of the earlier 9 uA mirror the tails read 65 to 69 uA at tt (headroom bench)
-    against 73 to 77 uA before. Fix: ten units; the tails read 72 to 76 uA at tt and 64 to 72 uA
-    at slow.
 
 84. **No operating point for the whole core at slow.** With the new DAC the staircase at slow
     failed gmin and source stepping (singular at T2) and fell back to a transient operating
