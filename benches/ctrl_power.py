@@ -28,7 +28,9 @@ def main():
                                 t_first, t_rstn, s.vddd, (starts[0], starts[32]), s.header,
                                 s.dir)
     bench.check_temp(s.dir / "ctrl_power.log", s.temp)
+    clock_net = bench.measured((s.dir / "ctrl_power.log").read_text(), "clock_net_mw")
     print(f"ctrl_power_mw = {power:.4f}")
+    print(f"clock_net_mw = {clock_net:.4f}")
 
 
 if __name__ == "__main__":

@@ -214,7 +214,8 @@ def _spice_names(nets):
 
 
 def deck_lines(netlist, spef, record, fclk, t_first, t_rstn, vddd, window, header):
-    """The deck's lines; its .control prints power_mw, VDDD's mean power over the window."""
+    """The deck's lines; its .control prints power_mw, VDDD's mean power over the window with
+    clock_net_mw, what CLK's net costs its driver."""
     t0, t1 = window
     if not (fclk > 0 and vddd > 0):
         raise ValueError(f"need a positive clock and VDDD, got {fclk} Hz and {vddd} V")
@@ -241,16 +242,21 @@ def deck_lines(netlist, spef, record, fclk, t_first, t_rstn, vddd, window, heade
     node = _spice_names(nets)
     node.update({"1'b0": "0", "1'b1": "vddd_ctrl"})
 
+    # The core's clock buffer drives CLK, and the core's power leaves out the controller's load on
+    # it. The controller is charged with what that load costs the driver: the driver's supply less
+    # an unloaded copy's.
     lines = ["* the controller's routed netlist on the kit's cells", f".include {header}",
              f".include {STDCELLS}",
              f"VDDD vddd_ctrl 0 {vddd}",
-             "* the clock's driver, on a supply that is not counted",
-             f"VCLKD vddd_clock 0 {vddd}"]
+             "* the clock's driver and its unloaded copy",
+             f"VCLKD vddd_clock 0 {vddd}",
+             f"VCLKC vddd_copy 0 {vddd}"]
     per = 1.0 / fclk
     lines += [f"VCLK clk_s 0 pulse(0 {vddd} {t_first:.6e} {bench.EDGE_CLK} {bench.EDGE_CLK} "
               f"{per / 2 - bench.EDGE_CLK:.6e} {per:.6e})",
               "RCLK clk_s clk_a 50",
               f"XCLKD {node['clk']} clk_a vddd_clock 0 {CLOCK_DRIVER}",
+              f"XCLKC clk_copy clk_a vddd_copy 0 {CLOCK_DRIVER}",
               f"VRSTN rstn_s 0 pwl({bench.pwl([(0, 0), (t_rstn, 0), (t_rstn + EDGE_RSTN, vddd)])})",
               f"RRSTN rstn_s {node['rstn']} 50"]
     for k, name in enumerate(Q_NAMES, 1):
@@ -291,10 +297,14 @@ def deck_lines(netlist, spef, record, fclk, t_first, t_rstn, vddd, window, heade
     # reltol 1e-3 for this long run: it halves the run's time against the sign-off's 1e-4
     lines += [".option reltol=1e-3", f".tran 100p {t1:.6e}",
               ".control",
-              "save i(vddd)",
+              "save i(vddd) i(vclkd) i(vclkc)",
               "run",
               f"meas tran ictrl avg i(vddd) from={t0:.6e} to={t1:.6e}",
-              f"let power_mw = -ictrl * {vddd} * 1000",
+              f"meas tran idriver avg i(vclkd) from={t0:.6e} to={t1:.6e}",
+              f"meas tran icopy avg i(vclkc) from={t0:.6e} to={t1:.6e}",
+              f"let clock_net_mw = -(idriver - icopy) * {vddd} * 1000",
+              f"let power_mw = -ictrl * {vddd} * 1000 + clock_net_mw",
+              "echo \"clock_net_mw = $&clock_net_mw\"",
               "echo \"power_mw = $&power_mw\"",
               ".endc"]
     return lines
@@ -302,9 +312,10 @@ def deck_lines(netlist, spef, record, fclk, t_first, t_rstn, vddd, window, heade
 
 def power_mw(netlist, spef, record, fclk, t_first, t_rstn, vddd, window, header, folder,
              timeout_s=3600):
-    """Mean power in mW from the controller's own VDDD over window (t0, t1): the routed netlist
-    on the kit's transistors with its nets' capacitance, clocked at fclk from t_first, RSTN rising
-    at t_rstn, the comparator outputs played back from record."""
+    """Mean power in mW from the controller's own VDDD over window (t0, t1), with what CLK's net
+    costs its driver: the routed netlist on the kit's transistors with its nets' capacitance,
+    clocked at fclk from t_first, RSTN rising at t_rstn, the comparator outputs played back from
+    record."""
     for path in (netlist, spef, record, header):
         if not Path(path).is_file():
             raise FileNotFoundError(path)

@@ -23,9 +23,11 @@ T_RSTN = T_FIRST + 1.5 * PERIOD
 STARTS = [T_FIRST + 4 * PERIOD + i * 10e-9 for i in range(10)]
 WINDOW = (STARTS[1], STARTS[9])
 
-# the pair's loads from its SPEF: CLK's inverter drives 100 fF, Q1's 200 fF
+# the pair's loads from its SPEF: CLK's inverter drives 100 fF, Q1's 200 fF; CLK's own net
+# is 1 fF there and 100 fF in the copy
 CLOCK_LOAD = 100e-15
 VOTE_LOAD = 200e-15
+CLOCK_NET = 99e-15
 
 
 @pytest.fixture
@@ -58,10 +60,19 @@ def test_power_is_c_v2_f_of_the_clock_and_vote_loads(kit, tmp_path):
     still = power(kit, tmp_path / "still", record(tmp_path / "still.txt", [0.01] * 10))
     toggling = power(kit, tmp_path / "toggling", record(tmp_path / "toggling.txt", [0.03, 0.01] * 5))
 
-    # CLK's inverter charges its load every period; the clock's own driver is not counted
+    # CLK's inverter charges its load every period, its input and 1 fF of wire a few percent more
     assert 1.0 <= still / (CLOCK_LOAD * VDDD ** 2 * FCLK) <= 1.1
     # Q1 moves every conversion, so its inverter charges its load once in two
     assert 0.95 <= (toggling - still) / (VOTE_LOAD * VDDD ** 2 / 20e-9) <= 1.1
+
+
+def test_clock_net_is_counted_once(kit, tmp_path):
+    levels = record(tmp_path / "still.txt", [0.01] * 10)
+    light = power(kit, tmp_path / "light", levels)
+    heavy = power(kit, tmp_path / "heavy", levels, spef=CASES / "ctrl_power_clock.spef")
+
+    # the driver charges CLK's net every period, and its unloaded copy's draw is taken off
+    assert 0.95 <= (heavy - light) / (CLOCK_NET * VDDD ** 2 * FCLK) <= 1.1
 
 
 def test_record_follows_the_conversions(tmp_path):
