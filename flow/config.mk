@@ -3,7 +3,8 @@ export PLATFORM    = ihp-sg13g2
 
 HIMARA := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
-export VERILOG_FILES = $(HIMARA)/rtl/himara_ctrl.sv $(HIMARA)/rtl/himara_clock_gate.sv
+export VERILOG_FILES = $(HIMARA)/rtl/himara_ctrl.sv $(HIMARA)/rtl/himara_clock_gate.sv \
+  $(HIMARA)/rtl/himara_capture_gate.sv
 export SDC_FILE      = $(HIMARA)/flow/himara_ctrl.sdc
 export HIMARA_SDC    = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang

@@ -3,7 +3,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONTROLLER = (ROOT / "rtl" / "himara_ctrl.sv", ROOT / "rtl" / "himara_clock_gate.sv")
+CONTROLLER = tuple(ROOT / "rtl" / name for name in
+                   ("himara_ctrl.sv", "himara_clock_gate.sv", "himara_capture_gate.sv"))
 FINISH = re.compile(r"\$finish called at \d+")
 
 

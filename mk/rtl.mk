@@ -2,7 +2,7 @@
 # (.model ... d_cosim simulation="ivlng" sim_args=["build/rtl/himara_ctrl_cosim.vvp"]).
 # Included by the top Makefile.
 IVERILOG  ?= iverilog
-RTL_SRC   := rtl/himara_ctrl.sv rtl/himara_clock_gate.sv
+RTL_SRC   := rtl/himara_ctrl.sv rtl/himara_clock_gate.sv rtl/himara_capture_gate.sv
 RTL_COSIM := build/rtl/himara_ctrl_cosim.vvp
 
 .PHONY: rtl

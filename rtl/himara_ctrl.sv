@@ -52,16 +52,14 @@ module himara_ctrl (
   endfunction
 
   logic        started;  // the first edge after release has passed
-  logic        decided;  // the comparators have decided since reset
+  logic        decided;  // a decision has been captured since reset
   logic        vld;      // dout holds a conversion's code
   logic [3:0]  captured; // Gray code of the votes
-  logic        eq_n;     // high 8.75 - 11.25 ns
 
   // Each gate holds its enable while the clock is high, so a gated clock carries only whole clock
-  // pulses. capture_clk pulses from 10.0 to 11.25 ns after LAT's period, and the capture takes its
-  // falling edge. dout_clk pulses at 12.5 ns after RST's period. settle_clk runs from reset until
-  // vld is set.
-  logic capture_clk, dout_clk;
+  // pulses. capture_clk_n is low from 10.0 to 11.25 ns after LAT's period, and dout_clk pulses at
+  // 12.5 ns after RST's. settle_clk runs from reset until vld is set.
+  logic capture_clk_n, dout_clk;
 
   himara_clock_gate u_settle_gate (
       .clk   (clk),
@@ -69,10 +67,13 @@ module himara_ctrl (
       .gated (settle_clk)
   );
 
-  himara_clock_gate u_capture_gate (
-      .clk   (clk),
-      .enable(lat),
-      .gated (capture_clk)
+  // The capture's gate drives its registers without an inverter, which leaves the Gray to binary
+  // conversion its half period, and its reset lowers EQ at once.
+  himara_capture_gate u_capture_gate (
+      .clk    (clk),
+      .rstn   (rn),
+      .enable (lat),
+      .gated_n(capture_clk_n)
   );
 
   himara_clock_gate u_dout_gate (
@@ -97,43 +98,39 @@ module himara_ctrl (
     end
   end
 
-  // lat is high only in period 3 and rst only in period 0, so they mark the edges at which a
-  // conversion's decision is complete and at which its code enters DOUT
   always_ff @(posedge settle_clk or negedge rn) begin
-    if (!rn) begin
-      started <= 1'b0;
-      decided <= 1'b0;
-      vld     <= 1'b0;
-    end else begin
-      started <= 1'b1;
-      if (lat) decided <= 1'b1;
-      if (rst && decided) vld <= 1'b1;
-    end
+    if (!rn) started <= 1'b0;
+    else     started <= 1'b1;
   end
 
   // DCLK is high in periods 2 and 3 once a code is held. vld rises only at an edge that leaves trk
   // high, and reset lowers vld as it raises trk, so DCLK cannot glitch.
   assign dclk = vld & ~trk;
 
-  // captured changes only at 11.25 ns, so DOUT changes only at 12.5 ns
+  // captured changes only at 11.25 ns, so DOUT changes only at 12.5 ns. The first capture after
+  // reset sets decided and the DOUT load after it sets vld, so vld rises with the first code.
+  always_ff @(posedge capture_clk_n or negedge rn) begin
+    if (!rn) begin
+      captured <= 4'd0;
+      decided  <= 1'b0;
+    end else begin
+      captured <= gray(majority3(q));  // 11.25 ns, the end of the capture pulse
+      decided  <= 1'b1;
+    end
+  end
+
   always_ff @(posedge dout_clk or negedge rn) begin
-    if (!rn) dout <= 4'd0;
-    else     dout <= binary(captured);
+    if (!rn) begin
+      dout <= 4'd0;
+      vld  <= 1'b0;
+    end else begin
+      dout <= binary(captured);
+      vld  <= decided;
+    end
   end
 
-  // falling-edge side
-  always_ff @(negedge clk or negedge rn) begin
-    if (!rn) eq_n <= 1'b0;
-    else     eq_n <= lat;                     // 8.75 ns
-  end
-
-  always_ff @(negedge capture_clk or negedge rn) begin
-    if (!rn) captured <= 4'd0;
-    else     captured <= gray(majority3(q));  // 11.25 ns, the edge that ends eq_n
-  end
-
-  // eq rises with lat's fall and falls 1.25 ns later; each slice holds its own equalizer on until
-  // its SHORT switch has closed. The two flops' edges are 1.25 ns apart, so the AND cannot glitch.
-  assign eq = eq_n & rst;
+  // EQ is the capture pulse: it rises with LAT's fall and falls 1.25 ns later, and each slice holds
+  // its own equalizer on until its SHORT switch has closed.
+  assign eq = ~capture_clk_n;
 
 endmodule

@@ -185,7 +185,7 @@ that everything that failed stands in signoff/pending, with its reason).
 | layout/ | himara_slice.tcl, the Magic script that draws the comparator slice, and merge_fingers.py, which merges each device's fingers in its extraction |
 | xschem/ | the leaf cells: himara_th, himara_ladder, himara_trimdac, himara_vlb, himara_preamp, himara_front, himara_latch, himara_slice, himara_phases |
 | spice/himara_core.spice | the hand-written top level of the analog core |
-| rtl/ | himara_ctrl.sv, the controller, himara_clock_gate.sv, its clock gate, and its co-simulation wrapper |
+| rtl/ | himara_ctrl.sv, the controller, himara_clock_gate.sv and himara_capture_gate.sv, its clock gates, and its co-simulation wrapper |
 | tb/ | the controller's self-checking bench around a model of the converter, and its reset test |
 | flow/ | the controller's flow: ORFS design configuration, SDC, hooks, run.sh and the timing script |
 | benches/ | ngspice decks (trim, th, slice, headroom), command benches (staircase, fullscale, levels, ctrl_power), crossings.toml, the extra corners of `make crossings`, and ctrl_power.toml, the configuration of `make ctrl-power` |
