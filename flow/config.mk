@@ -18,10 +18,10 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# The kit's fanout limit of 8 holds on the clock tree too. The tree is built on clk alone, as one
-# tree for the clock gates and the ungated registers and without dummy loads, so each gate drives
-# its four registers itself. CTS's trees behind the gates and its separate tree for the gates,
-# balanced by delay buffers, took TRK, DCLK and EQ 0.13 ns past their half-period bound at slow.
+# CLK's seven sinks (the three phase registers, the two kit gates and the capture gate's latch and
+# NAND) hang on CLK itself, which the core's clock buffer drives: flow/post_cts.tcl removes the
+# buffers that CTS places. CTS runs on clk alone and without dummy loads, so that it places none
+# behind the gates.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
   -sink_clustering_size 8 -clk_nets clk -no_insertion_delay -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -33,5 +33,9 @@ export MAKE_TRACKS   = $(HIMARA)/flow/tracks.tcl
 export FASTROUTE_TCL = $(HIMARA)/flow/fastroute.tcl
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(HIMARA)/flow/fill.tcl
+
+# Only the inputs are buffered, so that each Q carries one cell's pin, as the LAT to Q deck
+# assumes. Each output's register or gate drives its pin itself.
+export BUFFER_PORTS_ARGS = -inputs
 
 export SKIP_REPORT_METRICS = 1
