@@ -10,8 +10,8 @@ module himara_capture_gate (
   logic enable_held;
 
 `ifdef SYNTHESIS
-  // the kit's cells themselves, as this is a clock path: synthesis would build the latch's reset
-  // from logic on its gate
+  // the kit's cells themselves, as this is a clock path and synthesis would build the latch's
+  // reset from logic on its gate
   sg13g2_dllrq_1 u_latch (
       .D      (enable),
       .GATE_N (clk),
@@ -19,7 +19,7 @@ module himara_capture_gate (
       .Q      (enable_held)
   );
 
-  // twice the drive, for five registers' clocks and EQ
+  // twice the drive, for five registers' clocks and EQ's gate
   sg13g2_nand2_2 u_nand (
       .A(clk),
       .B(enable_held),

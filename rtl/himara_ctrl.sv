@@ -129,8 +129,9 @@ module himara_ctrl (
     end
   end
 
-  // EQ is the capture pulse: it rises with LAT's fall and falls 1.25 ns later, and each slice holds
-  // its own equalizer on until its SHORT switch has closed.
-  assign eq = ~capture_clk_n;
+  // EQ is the capture pulse from RST's rise, so it rises after LAT's fall and falls at 11.25 ns.
+  // Each slice holds its own equalizer on until its SHORT switch has closed. RST stays high through
+  // the pulse, so the AND cannot glitch.
+  assign eq = ~capture_clk_n & rst;
 
 endmodule
