@@ -19,9 +19,9 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # CLK's seven sinks (the three phase registers, the two kit gates and the capture gate's latch and
-# NAND) hang on CLK itself, which the core's clock buffer drives: flow/post_cts.tcl removes the
-# buffers that CTS places. CTS runs on clk alone and without dummy loads, so that it places none
-# behind the gates.
+# NAND) hang on CLK itself, which the core's clock buffer drives. flow/post_cts.tcl removes the
+# buffers that CTS places, and CTS runs on clk alone and without dummy loads, so that it places
+# none behind the gates.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
   -sink_clustering_size 8 -clk_nets clk -no_insertion_delay -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -1,4 +1,5 @@
-# the clock's sinks on CLK itself; remove_buffers without names would remove every buffer
+# CTS's buffers removed, so that the clock's sinks hang on CLK itself. remove_buffers without
+# names would remove every buffer.
 set tree [lmap cell [get_cells -quiet clkbuf_*] {get_full_name $cell}]
 if {[llength $tree] > 0} {
   remove_buffers {*}$tree
