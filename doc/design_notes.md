@@ -528,3 +528,73 @@ schematic netlists, not a sign-off bench.
     38 DCLK rises up to conversion 39, with every phase edge 0.6 to 0.7 ns after its source clock
     edge. The staircase does not call the function yet, so no run has added the controller to the
     power row.
+
+## The controller's power, second pass
+
+79. **The controller's load on the clock counted nowhere.** `make ctrl-power` drove CLK from a kit
+    buffer on a supply of its own (note 78), and the core's power leaves the controller's load on
+    its clock buffer out, so a design that put more of its clock sinks on CLK read lower. Fix:
+    himara/ctrl_power.py adds what CLK's net costs its driver, the driver's draw less that of an
+    unloaded copy of it, and the bench prints it as clock_net_mw. A unit test with 100 fF on CLK's
+    net reads 1.01 times C V^2 f. On the design of commit c8188f9 `make ctrl-power` then read
+    0.2284 mW, the clock net 4.0 uW of it, against 0.2244 mW before.
+
+80. **Where that power went.** A scratch copy of the deck with each cell on a supply of its own,
+    over the same window, read 51.6 uW in the three clock buffers and 57.5 uW in the four
+    registers on the ungated clock (TRK, RST, LAT and the falling-edge register behind EQ, 13.2 to
+    15.3 uW each, whether or not their data moved). The three clock gates took 30.8 uW, the hold
+    repair's delay cells on LAT and RST 9.5 uW, DCLK's sg13g2_buf_8 8.7 uW and the falling-edge
+    register's clock inverter 3.8 uW.
+
+81. **Fewer cells on the 400 MHz clock.** EQ is now the capture's gated pulse ANDed with RST, high
+    from 10.0 to 11.25 ns as before, so the falling-edge register, its inverter and its gate are
+    gone. The capture's gate (rtl/himara_capture_gate.sv) is the kit's sg13g2_dllrq_1, a latch
+    open while CLK is low and reset with the registers, and a sg13g2_nand2_2. Its output rises at
+    11.25 ns and clocks the capture registers directly, where the kit's gate needed an inverter at
+    each, and its reset lowers EQ at once, as the register's did. OpenSTA infers the clock gating
+    check on the NAND. The capture's edge sets decided and DOUT's edge sets vld, so neither reads
+    LAT or RST on the settling clock any more, and the hold repair's delay cells on those paths are
+    gone. The flow removes the three buffers that CTS places (flow/post_cts.tcl), so CLK's seven
+    sinks hang on CLK itself, and only the input ports are buffered, so that each Q still carries
+    one cell's pin as the LAT to Q deck assumes. In scratch runs the design read 0.1695 mW with the
+    kit's gate for the capture and every port buffered, and 0.1561 mW with the outputs unbuffered,
+    which also took the hold repair's delay cell off LAT.
+
+82. **The Gray to binary conversion with the kit's gate.** With the tree and the output buffers
+    gone, the conversion missed setup at slow by 0.010 ns in a scratch run. The capture
+    registers' clock arrived 0.33 ns after CLK's fall, through the kit's gate and an inverter, and
+    DOUT's 0.24 ns after CLK's rise, through its gate. Through the capture gate's NAND it arrives
+    0.14 ns after CLK's fall. A sg13g2_nand2_1 there took 0.19 ns, and its slower edge into six
+    pins lengthened the registers' clock to Q by 0.05 ns, which left 0.037 ns. Writing bit 0 as
+    two levels of XOR changed nothing, since ABC rebuilt the chain of three, which is smaller.
+
+83. **Figures before and after.** The flow bench (`signoff sim signoff/himara.toml flow`) on the
+    design of commit c8188f9 read setup and hold slacks of 0.011 and 0.385 ns at slow and 0.704
+    and 0.131 ns at fast, and report_power 0.339 mW (registers 0.183, logic 0.063, clock tree
+    0.094 mW). On the design of commit 76ae7ea it read 0.156 and 0.221 ns at slow, 0.777 and
+    0.063 ns at fast, 0 violations, and report_power 0.247 mW (0.188, 0.027 and 0.032 mW). The
+    worst setup path is still the Gray to binary conversion. The hold slack at fast is now the
+    capture gate's own gating check: the latch's output moves 0.115 ns after the CLK fall that
+    opens it, less the 0.05 ns of uncertainty. At 600 MHz the setup slack at slow went from -0.405
+    to -0.260 ns. `make ctrl-power` read 0.2284 mW before and 0.1556 mW after, the clock net
+    22.6 uW of it. The scratch split of the final deck gave the three phase registers 46.4 uW,
+    the gates 34.1, the capture and DOUT registers 25.0, the cells that drive TRK, RST, EQ and DCLK
+    into their 20 fF 15.8 and the rest 11.6 uW.
+
+84. **The outputs' delays.** Every output moves on the same clock edge as before, and the
+    self-checking bench and the reset test pass unchanged. The delays are shorter: a scratch copy
+    of the power deck on transistors at tt, which wrote the outputs over conversion 2, read TRK
+    and RST 0.29 to 0.32 ns after CLK's rise against 0.53 to 0.54 ns before, LAT 0.24 to 0.26 ns
+    against 0.47 to 0.50 ns and DCLK 0.42 to 0.49 ns against 0.53 to 0.56 ns. EQ rises 0.38 ns
+    after CLK's rise against 0.54 ns, after RST and LAT as before, and falls 0.17 ns after CLK's
+    fall against 0.52 ns, so it is high 1.05 ns against 1.23 ns. The slices hold their equalizer on from RST's rise until
+    SHORT has closed. Taken from the gate alone EQ rose 0.37 ns after CLK at slow, before LAT's
+    fall, which is why RST is in its AND. No bench of the core has run with these delays, since the
+    staircase co-simulates the RTL.
+
+85. **Left as it is.** TRK, RST and LAT could step as a two-register Johnson count, which would
+    take about 14 uW more off the ungated clock. LAT would then be decoded from both registers,
+    and a reset asserted in period 2 moves both at once, which can pulse LAT on the way into
+    reset. The settling gate still takes 6.6 uW on the ungated clock after vld is set. The flow
+    times no path to the LAT port, since LAT's generated clock starts there, so its bound of half
+    a period is not checked. The path reports put it 0.41 to 0.47 ns after CLK at slow.
