@@ -421,15 +421,16 @@ Third review
      - serious
      - The bias chain held a state with no current: 0.8 ms at tt, 18 ms at slow to start.
      - Bias taken from a small IREF diode through copies cascoded on IREF; the array's diode at
-       20 uA (design notes 79, 81).
+       20 uA (design notes 79, 81, 82).
      - startup at every corner.
    * - DR-27
      - serious
      - Trim steps over 1 % on 5 of 6 mismatch dies.
-     - One 4/16 um device a unit at 2 uA, 87 fixed units: step 0.976 % (design note 80).
+     - One 5/14 um device a unit at 2 uA, 87 fixed units: step 0.976 % (design note 80).
      - trim_step, trim_span_down, trim_span_up over 6 dies at every corner.
    * - DR-28
      - serious
      - The macro with its controller drew over 2.6 mW at tt.
-     - Controller on gated clocks; ladder at 2 uA a unit (design notes 74 to 78, 82).
+     - Controller on gated clocks, no clock tree; ladder at 2 uA a unit (design notes 74 to 78,
+       83, 86 to 92).
      - power: staircase.power_mw, the core and the routed controller on transistors.
