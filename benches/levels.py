@@ -1,8 +1,8 @@
 """Levels bench: DNL and INL from the 15 transition levels, after the tester's trim.
 
 The levels deck bisects all 15 transitions in one transient, one conversion a step: at tt two
-conversions a step gave the same levels within one bisection step. Each window is its tap's DC
-value +- 20 mV, 5 halvings: each Tk within 0.63 mV.
+conversions a step gave the same levels within one bisection step. Each window spans 20 mV either
+side of its tap's DC value less 8 mV, 5 halvings: each Tk within 0.63 mV.
 """
 
 import sys
@@ -15,6 +15,10 @@ from himara import bench, blocks, levels, measure, trim     # noqa: E402
 
 HALF_WINDOW = 0.020
 HALVINGS = 5
+# Each T/H of this deck carries one slice, so its pedestal puts the trips 0.6 to 16.9 mV below
+# their taps (20 runs of the CI run of commit 479c5bd), where one die's T15 lay beyond a window
+# centred on its tap.
+CENTRE = -0.008
 # reltol 1e-3 took the deck from 190 to 70 CPU seconds at tt; one die bisected both ways moved
 # 12 of the 15 levels by one step (1.25 mV) and DNL not at all
 RELTOL = 1e-3
@@ -24,7 +28,7 @@ def main():
     s = bench.Setting()
     trimmed = trim.on_chain(s)
     tk, taps = levels.transition_levels(s, trimmed.code, HALF_WINDOW, HALVINGS,
-                                         reltol=RELTOL)
+                                         reltol=RELTOL, centre=CENTRE)
     _, _, dnl, inl, lsb = measure.dnl_inl(tk)
 
     print(f"trim_code = {trimmed.code}")

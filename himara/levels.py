@@ -97,14 +97,15 @@ class Levels(bench.Conversions):
         return [bench.measured(text, f"tap_dc{k}") for k in range(1, N + 1)]
 
 
-def transition_levels(s, trim_code, half_window, halvings, tag="tk", reltol=None, repeats=1):
-    """T1..T15 bisected at once in one transient, each window centred on its tap's DC value; also
-    returns those taps. The window's ends are not simulated: a slice whose every halving went one
-    way raises, since its trip point lies at or beyond an end."""
+def transition_levels(s, trim_code, half_window, halvings, tag="tk", reltol=None, repeats=1,
+                      centre=0.0):
+    """T1..T15 bisected at once in one transient, each window centred `centre` volts from its
+    tap's DC value; also returns those taps. The window's ends are not simulated: a slice whose
+    every halving went one way raises, since its trip point lies at or beyond an end."""
     with Levels(s, trim_code, tag, reltol=reltol, repeats=repeats) as deck:
         deck.start()
         taps = deck.taps_dc()
-        lo, hi = windows(taps, half_window)
+        lo, hi = windows([t + centre for t in taps], half_window)
         tk = measure.bisect_many(deck.above, lo, hi, halvings, check_ends=False)
         deck.check_temp(s.temp)
     return tk, taps

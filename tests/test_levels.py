@@ -156,3 +156,14 @@ def test_transition_levels_outside_window_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(levels, "Levels", FakeLevels(offsets, []))
     with pytest.raises(ValueError, match="15"):
         levels.transition_levels(_setting(tmp_path), 16, 0.02, 5)
+
+
+def test_transition_levels_window_centre_both_ways(monkeypatch, tmp_path):
+    offsets = [-0.008] * 14 + [-0.025]                    # T15 25 mV below its tap
+    monkeypatch.setattr(levels, "Levels", FakeLevels(offsets, []))
+    tk, taps = levels.transition_levels(_setting(tmp_path), 16, 0.02, 5, centre=-0.008)
+    assert tk[14] - taps[14] == pytest.approx(-0.025, abs=0.04 / 2 ** 6)
+    offsets = [-0.008] * 14 + [0.015]                     # above the shifted window's top
+    monkeypatch.setattr(levels, "Levels", FakeLevels(offsets, []))
+    with pytest.raises(ValueError, match="15"):
+        levels.transition_levels(_setting(tmp_path), 16, 0.02, 5, centre=-0.008)
