@@ -314,8 +314,8 @@ done with them:
        Icarus run annotating every pin) and prints registers, clock tree and logic apart:
        0.753 mW, of which registers 0.525 mW. OpenSTA adds the kit Liberty's unconditional
        clock-pin power to the state-dependent one; without that double count the registers would
-       read about 0.24 mW less. The power row judges the transistors alone, as the specification
-       states it; the controller's figure is reported beside it in the README and the datasheet.
+       read about 0.24 mW less. The power row now counts the controller too, on transistors
+       (DR-28).
      - flow.power_mw (no row); staircase.power_mw (power row).
    * - R3-3
      - moderate

@@ -22,7 +22,7 @@ covers VIN below 25 mV and code 15 covers VIN above 375 mV.
 | pin | direction | description |
 |---|---|---|
 | VIN | input | 0 to 0.4 V; the converter is specified from a 100 ohm source |
-| IREF | input | reference current, 10 uA drawn out of the pin |
+| IREF | input | reference current, 10 uA drawn out of the pin, which sits at 0.46 to 0.82 V |
 | CLK | input | 400 MHz, 50 % duty cycle |
 | RSTN | input | asynchronous reset, active low, released synchronously |
 | TRIM[4:0] | input | static full-scale trim code, 0 to 31 |
@@ -31,7 +31,9 @@ covers VIN below 25 mV and code 15 covers VIN above 375 mV.
 | VDDA, VSSA | supply | analog supply: track-and-hold, ladder, trim DAC, preamplifiers |
 | VDDD, VSSD | supply | digital supply: latches, switch drivers, controller |
 
-VDDA and VDDD are each 1.08 to 1.32 V and may differ.
+VDDA and VDDD are each 1.08 to 1.32 V and may differ. Full scale is proportional to IREF, so the
+full-scale and trim figures below hold for a constant 10 uA, and the tolerance of IREF and its
+drift over temperature add to the full-scale error.
 
 ## Timing
 
@@ -53,68 +55,74 @@ interval scales by 2/3.
 
 While RSTN is low, TRK and RST are held high and LAT and EQ low. VH then follows VIN and every
 comparator idles in offset storage. The first conversion starts on the third rising clock edge
-after RSTN rises, and its code is valid at the first DCLK rise.
+after RSTN rises, and its code is valid at the first DCLK rise. After power-up RSTN must stay low
+for at least 10 us from the time VDDA reaches its range, while the bias settles; the bias comes
+within 1 mV of its settled values 5.4 to 5.8 us after a 1 us ramp and 1.0 to 1.3 us after the end
+of a 100 us ramp.
 
 ## Trim
 
 Full scale is set by TRIM[4:0], which steers binary-weighted 1, 2, 4, 8 and 16 unit currents of
-the DAC to the top of the ladder beside a fixed 86 units. Each code step moves full scale by
-0.985 % of the middle of the range, and the range spans more than 15 % each way.
+the DAC to the top of the ladder beside a fixed 87 units. Without mismatch each code step moves
+full scale by 0.976 % of the middle of the range. The units' mismatch moves the steps, most at the
+carry from code 15 to 16, and over 6 mismatch dies at each corner the largest step is 0.987 %. The
+range spans more than 15 % each way.
 
 The trim code is found once per die at 27 C and 1.2 V with a DC input half a trim step below the
-top transition, 373.15 mV. The routine bisects TRIM[4:0] and returns the lowest code at which the
+top transition, 373.17 mV. The routine bisects TRIM[4:0] and returns the lowest code at which the
 converter reads this level as a code below 15. A die that already reads below 15 at code 0, or not
 yet at code 31, is out of the trim range and is rejected. The routine is himara/trim.py.
 
 ## Characteristics
 
 Every figure below comes from one run of the project's sign-off, `bash .ci/run` in a clean clone of
-commit 3796342 on 2026-12-21, and names the netlist it was simulated on: extracted (the drawn
+commit dbfa604 on 2026-12-21, and names the netlist it was simulated on: extracted (the drawn
 comparator slice, extracted with its wiring capacitance, at all 15 positions, with the other blocks
-as schematics), schematic (xschem netlists with estimated wire loads) or model (the Python model of
-errors and noise, with parameters from block simulations of the same run and corner). The corners
-are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, slow passives) and fast (ff, 1.32 V, 85 C, fast
-passives). Every conversion figure is at 100 MS/s with the trim code that the routine above chose
-for the same die at 27 C and 1.2 V.
+as schematics), schematic (xschem netlists with estimated wire loads), routed (the controller from
+the kit's OpenROAD flow) or model (the Python model of errors and noise, with parameters from block
+simulations of the same run and corner). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-20 C, slow passives) and fast (ff, 1.32 V, 85 C, fast passives). Every conversion figure is at
+100 MS/s with the trim code that the routine above chose for the same die at 27 C and 1.2 V.
 
 | parameter | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
 | missing codes and steps down, 32-level staircase | 0 | 0 | 0 | 0 | extracted |
 | conversions off their ideal code, staircase and 8 jumps | 0 (own) | 0 | 0 | 0 | extracted |
-| conversions off their ideal code at 150 MS/s | 0 (stretch) | | 1 | | extracted |
-| power, VDDA and VDDD, transistors | at most 2.6 mW | 2.506 mW | | | extracted |
-| comparator offset sigma, 30 mismatch samples | at most 3 mV | 1.99 mV | | | extracted |
-| comparator offset without mismatch, slice 15 | +-2 mV (own) | -0.68 mV | -0.35 mV | -0.81 mV | extracted |
-| comparator memory, slice 15 | +-1 mV (own) | -0.013 mV | -0.013 mV | -0.012 mV | extracted |
-| preamplifier saturation margin over the window | at least 0 | | 26.5 mV | | extracted |
-| DNL, worst of 6 mismatch samples | +-0.5 LSB | 0.277 LSB | 0.209 LSB | 0.362 LSB | extracted |
-| INL, worst of 6 mismatch samples | +-0.5 LSB | 0.338 LSB | 0.312 LSB | 0.431 LSB | extracted |
-| full-scale error at 1.08 and 1.32 V, -20 and 85 C | +-0.5 LSB | +0.025 to +0.125 LSB | +0.075 to +0.125 LSB | -0.025 to +0.025 LSB | extracted |
-| trim span below and above the middle | at least 15 % | 15.262 % | 15.253 % | 15.266 % | schematic |
-| largest trim step | at most 1 % | 0.9849 % | 0.9846 % | 0.9850 % | schematic |
-| SNDR at 100 MS/s, 49.1 MHz, least of 6 dies | at least 23.5 dB (24.5 stretch) | 24.94 dB | 24.88 dB | 25.05 dB | model |
-| model against transistor transition levels, rms | at most 0.2 LSB | 0.078 LSB | 0.068 LSB | 0.080 LSB | model |
+| conversions off their ideal code at 150 MS/s | 0 (stretch) | | 5 | | extracted |
+| power of the macro, VDDA and VDDD | at most 2.6 mW | 2.533 mW | | | extracted, routed |
+| comparator offset sigma, 30 mismatch samples | at most 3 mV | 1.88 mV | | | extracted |
+| comparator offset without mismatch, slice 15 | +-2 mV (own) | -0.98 mV | -0.51 mV | -1.09 mV | extracted |
+| comparator memory, slice 15 | +-1 mV (own) | -0.013 mV | +0.301 mV | -0.011 mV | extracted |
+| preamplifier saturation margin over the window | at least 0 | | 24.8 mV | | extracted |
+| DNL, worst of 6 mismatch samples | +-0.5 LSB | 0.237 LSB | 0.220 LSB | 0.267 LSB | extracted |
+| INL, worst of 6 mismatch samples | +-0.5 LSB | 0.290 LSB | 0.273 LSB | 0.357 LSB | extracted |
+| full-scale error at 1.08 and 1.32 V, -20 and 85 C | +-0.5 LSB | -0.075 to +0.025 LSB | -0.025 to +0.125 LSB | -0.025 to +0.125 LSB | extracted |
+| trim span below and above the middle, worst of 6 mismatch samples | at least 15 % | 15.107 % | 15.089 % | 15.113 % | schematic |
+| largest trim step, worst of 6 mismatch samples | at most 1 % | 0.9863 % | 0.9868 % | 0.9856 % | schematic |
+| bias settled within 1 mV after a 1 us ramp from 0 V | at most 10 us | 5.53 us | 5.38 us | 5.75 us | schematic |
+| SNDR at 100 MS/s, 49.1 MHz, least of 6 dies | at least 23.5 dB (24.5 stretch) | 25.01 dB | 24.91 dB | 25.18 dB | model |
+| model against transistor transition levels, rms | at most 0.2 LSB | 0.082 LSB | 0.061 LSB | 0.080 LSB | model |
 | track-and-hold on-resistance over the window | at most 170 ohm (own) | 40.7 ohm | 83.0 ohm | 32.0 ohm | schematic |
-| track-and-hold HD2, 49 MHz full-window sine | at most -40 dBc (own) | -52.7 dBc | -43.8 dBc | -63.5 dBc | schematic |
-| track-and-hold pedestal over the window | at most 6 mV (own) | 5.18 mV | 4.93 mV | 4.80 mV | schematic |
-| VH settled at the sampling instant | at most 0.5 mV (own) | 0.18 mV | 0.32 mV | 0.17 mV | schematic |
-| comparator input noise, an estimate from .noise | | 527 uV | 471 uV | 630 uV | extracted |
+| track-and-hold HD2, 49 MHz full-window sine | at most -40 dBc (own) | -52.6 dBc | -43.9 dBc | -62.1 dBc | schematic |
+| track-and-hold pedestal over the window | at most 6 mV (own) | 5.35 mV | 5.15 mV | 5.02 mV | schematic |
+| VH settled at the sampling instant | at most 0.5 mV (own) | 0.28 mV | 0.31 mV | 0.28 mV | schematic |
+| comparator input noise, an estimate from .noise | | 534 uV | 469 uV | 646 uV | extracted |
 
 Own limits are the project's, set beside the specification's to guard a design decision. The
 controller passes its self-checking bench and its reset test in Icarus with no failure and no
 unknown output, and routed through the kit's OpenROAD flow it has no routing, antenna or
-connectivity violation and setup and hold slacks of 0.068 and 0.347 ns at the kit's slow Liberty
-corner and 0.737 and 0.118 ns at the fast one, with a 5 % derate. It does not close 600 MHz at the
-slow corner (setup slack -0.454 ns).
+connectivity violation and setup and hold slacks of 0.156 and 0.221 ns at the kit's slow Liberty
+corner and 0.777 and 0.063 ns at the fast one, with a 5 % derate. It does not close 600 MHz at the
+slow corner (setup slack -0.260 ns).
 
 ## Power
 
-The analog core draws 2.506 mW at tt and 100 MS/s from VDDA and VDDD together, simulated on
-transistors with the extracted slices over the staircase: 2.081 mW at slow and 2.967 mW at fast.
-The fifteen preamplifiers take 72 uA each. The controller, routed and analysed at the kit's typical
-Liberty corner at 400 MHz with the staircase's switching, adds 0.753 mW (registers 0.525 mW, clock
-tree 0.163 mW, logic 0.064 mW), so the macro draws about 3.26 mW at tt. The specification's 2.6 mW
-bounds the transistors alone.
+The macro draws 2.533 mW at tt and 100 MS/s from VDDA and VDDD together, against the
+specification's 2.6 mW: 2.377 mW in the analog core, simulated on transistors with the extracted
+slices over the staircase, and 0.157 mW in the controller, its routed netlist simulated on the
+kit's transistor cells over the same conversions, its load on the clock buffer included. The core
+draws 2.002 mW at slow and 2.785 mW at fast; the controller is simulated at tt alone. The fifteen
+preamplifiers take 72 to 76 uA each at tt, and the trim DAC and ladder 2 uA a unit.
 
 ## Area
 

@@ -578,8 +578,10 @@ schematic netlists, not a sign-off bench.
     CONNECT kick pulls the taps, and T15 still sat 7 mV low at LAT, because the ladder and the
     cascodes' drains on TOP relax more slowly. Scratch runs of three conversions at VIN = 6.25 mV
     read T15 -4.0 mV at LAT with 0.8/0.5 um cascodes and -1.5 mV with those cascodes at 2 uA a
-    unit (1.96 kohm). The staircase then read tap_err_mv 1.86 mV at tt and 2.65 mV at slow,
-    against 0.18 and 0.31 mV on the 3 uA ladder and the plan's budget of 2 mV; exact_codes holds.
+    unit (1.96 kohm). On the final DAC the CI run of commit dbfa604 read tap_err_mv 1.15, 1.94
+    and 0.76 mV at tt, slow and fast, against 0.18, 0.31 and 0.15 mV on the 3 uA ladder and the
+    plan's budget of 2 mV, and memory_mv +0.30 mV at slow, where T15 relaxes more slowly after a
+    decision; exact_codes holds.
 
 84. **No operating point for the whole core at slow.** With the new DAC the staircase at slow
     failed gmin and source stepping (singular at T2) and fell back to a transient operating
