@@ -433,4 +433,5 @@ Third review
      - The macro with its controller drew over 2.6 mW at tt.
      - Controller on gated clocks, no clock tree; ladder at 2 uA a unit (design notes 74 to 78,
        83, 86 to 92).
-     - power: staircase.power_mw, the core and the routed controller on transistors.
+     - power (staircase.power_mw, the core and the routed controller on transistors); own row
+       controller_power.

@@ -51,6 +51,7 @@ doc/design_notes.md says what was tried.
 | function_tt, function (0 codes) | staircase.code_faults | tt, slow, fast | 0, 0, 0 | extracted | met |
 | exact_codes, own (0 codes) | staircase.wrong_codes | tt, slow, fast | 0, 0, 0 | extracted | met |
 | power (<= 2.6 mW) | staircase.power_mw | tt | 2.533 mW: core 2.377 mW, controller 0.157 mW | extracted, routed on transistors | met |
+| controller_power, own (<= 0.4 mW) | staircase.controller_power_mw | tt | 0.157 mW (0.431 mW on the design of commit 45ee485) | routed on transistors | met |
 | code_150msps (stretch, 0 codes) | staircase.wrong_codes | slow, 600 MHz | 5 | extracted | stretch, missed |
 | offset_sigma (<= 3 mV) | slice.vos_mv, sigma of 30 samples | tt | 1.88 mV | extracted | met |
 | systematic_offset, own (+-2 mV) | slice.vos_mv | tt, slow, fast | -0.98, -0.51, -1.09 mV | extracted | met |
