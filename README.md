@@ -36,8 +36,10 @@ path.
 ## Results
 
 Every figure below comes from one `bash .ci/run` in a clean clone of commit dbfa604 on 2026-12-21
-(8 cores), unless the row names another run; the commits after it change documents, plots and
-signoff/pending only. Each row names its netlist. Extracted means the drawn comparator slice
+(8 cores), unless the row names another run. A second clean-clone run, of commit 6648511, which
+adds the own row controller_power, read the same figures and ended SIGNOFF PASS on both
+configurations in 19.2 minutes and 123.7 CPU-minutes; the commits after it change documents
+only. Each row names its netlist. Extracted means the drawn comparator slice
 (layout/himara_slice.tcl), extracted with its wiring capacitance and its fingers merged, at all 15
 positions of the core, of the levels deck, of the slice bench and as slice 15 of the lighter chain,
 with every other block as its schematic; the lighter chain's 14 stand-ins and the th bench's front
