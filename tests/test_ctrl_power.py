@@ -45,6 +45,17 @@ def kit(tmp_path, monkeypatch):
     return header
 
 
+def variant(source, path, *changes):
+    """A copy of a case file with the (old, new) changes made, so each garbled case differs from
+    the good one by those lines alone."""
+    text = source.read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, f"{old!r} is not once in {source.name}"
+        text = text.replace(old, new)
+    path.write_text(text)
+    return path
+
+
 def record(path, levels, t_stop=STARTS[-1] + 10e-9):
     ctrl_power.write_record(path, levels, [t + 3 * PERIOD for t in STARTS[:len(levels)]], t_stop,
                             VDDD)
@@ -69,7 +80,8 @@ def test_power_is_c_v2_f_of_the_clock_and_vote_loads(kit, tmp_path):
 def test_clock_net_is_counted_once(kit, tmp_path):
     levels = record(tmp_path / "still.txt", [0.01] * 10)
     light = power(kit, tmp_path / "light", levels)
-    heavy = power(kit, tmp_path / "heavy", levels, spef=CASES / "ctrl_power_clock.spef")
+    spef = variant(SPEF, tmp_path / "clock.spef", ("*D_NET *3 0.001", "*D_NET *3 0.1"))
+    heavy = power(kit, tmp_path / "heavy", levels, spef=spef)
 
     # the driver charges CLK's net every period, and its unloaded copy's draw is taken off
     assert 0.95 <= (heavy - light) / (CLOCK_NET * VDDD ** 2 * FCLK) <= 1.1
@@ -94,7 +106,14 @@ def test_missing_or_garbled_inputs_fail(kit, tmp_path):
         power(kit, tmp_path / "b", CASES / "ctrl_power_no_q15.txt")
     with pytest.raises(ValueError):
         power(kit, tmp_path / "c", short)
-    with pytest.raises(ValueError):
-        power(kit, tmp_path / "d", still, netlist=CASES / "ctrl_power_assign.v")
-    with pytest.raises(ValueError):
-        power(kit, tmp_path / "e", still, spef=CASES / "ctrl_power_stray.spef")
+    assigned = variant(NETLIST, tmp_path / "assign.v",
+                       (" sg13g2_tielo u_dclk (.L_LO(dclk));\n", " assign dclk = trk;\n"))
+    with pytest.raises(ValueError, match="unparsed statement: assign"):
+        power(kit, tmp_path / "d", still, netlist=assigned)
+    # a net of the SPEF that the netlist lacks
+    stray = variant(SPEF, tmp_path / "stray.spef",
+                    ("*4 q[1]\n", "*4 q[1]\n*5 captured\\[0\\]\n"),
+                    ("*D_NET dout[3] 0.001\n*END\n",
+                     "*D_NET dout[3] 0.001\n*END\n\n*D_NET *5 0.002\n"))
+    with pytest.raises(ValueError, match=r"nets captured\[0\] are not in"):
+        power(kit, tmp_path / "e", still, spef=stray)
