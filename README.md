@@ -119,8 +119,8 @@ each tap, where that T/H's pedestal puts the trips (0.6 to 19.9 mV below their t
 
 The table gives each bench's runs in that CI run and their time, taken from each run folder's
 first and last file times (one ngspice thread a run, eight runs at a time on 8 cores). The whole
-`bash .ci/run` took 19.1 minutes of wall time and 123.3 CPU-minutes (user and system time of the
-whole run, from `/usr/bin/time`), within the 180 allowed; on a 2-core machine it would take about
+`bash .ci/run` took 19.1 minutes of wall time; whole run: 123.3 CPU-min (user and system time of
+the whole run, from `/usr/bin/time`), within the 180 allowed; on a 2-core machine it would take about
 62 minutes of CI's 120. An earlier run of the same benches on this machine (commit 479c5bd) took
 143.3 CPU-minutes.
 

@@ -22,7 +22,7 @@ covers VIN below 25 mV and code 15 covers VIN above 375 mV.
 | pin | direction | description |
 |---|---|---|
 | VIN | input | 0 to 0.4 V; the converter is specified from a 100 ohm source |
-| IREF | input | reference current, 10 uA drawn out of the pin, which sits at 0.46 to 0.82 V |
+| IREF | input | reference current, 10 uA drawn out of the pin, which sits at 0.46 to 0.82 V (trim bench, schematic) |
 | CLK | input | 400 MHz, 50 % duty cycle |
 | RSTN | input | asynchronous reset, active low, released synchronously |
 | TRIM[4:0] | input | static full-scale trim code, 0 to 31 |
@@ -58,14 +58,16 @@ comparator idles in offset storage. The first conversion starts on the third ris
 after RSTN rises, and its code is valid at the first DCLK rise. After power-up RSTN must stay low
 for at least 10 us from the time VDDA reaches its range, while the bias settles; the bias comes
 within 1 mV of its settled values 5.4 to 5.8 us after a 1 us ramp and 1.0 to 1.3 us after the end
-of a 100 us ramp.
+of a 100 us ramp (startup bench at tt, slow and fast, schematic, in the run named under
+Characteristics).
 
 ## Trim
 
 Full scale is set by TRIM[4:0], which steers binary-weighted 1, 2, 4, 8 and 16 unit currents of
 the DAC to the top of the ladder beside a fixed 87 units. Without mismatch each code step moves
 full scale by 0.976 % of the middle of the range. The units' mismatch moves the steps, most at the
-carry from code 15 to 16, and over 6 mismatch dies at each corner the largest step is 0.987 %. The
+carry from code 15 to 16, and over 6 mismatch dies at each corner the largest step is 0.987 %
+(trim bench, schematic, in the run named under Characteristics). The
 range spans more than 15 % each way.
 
 The trim code is found once per die at 27 C and 1.2 V with a DC input half a trim step below the

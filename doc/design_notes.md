@@ -550,15 +550,16 @@ schematic netlists, not a sign-off bench.
     instance. Scratch operating points of 300 devices at tt spread 0.152 % for 5/14 um, 0.145 %
     for 4/16 um and 0.162 % for 5/13 um; 4/16 um needed 0.83 V of VSG at ss, 1.08 V and 85 C,
     which left the NMOS sink of note 81 no room below the gate. Over the 6 dies the largest step
-    reads 0.9863, 0.9868 and 0.9856 % at tt, slow and fast, and the spans 15.09 to 15.13 %.
+    reads 0.9863, 0.9868 and 0.9856 % at tt, slow and fast, and the spans 15.09 to 15.13 % (trim
+    bench on the schematic, CI run of commit dbfa604).
 
 81. **The array's gate settled in 9 to 10 us.** The 128 units put about 100 pF on the mirror
     gate, and with the IREF diode driving it at 10 uA the gate's time constant was about 1.4 us at
-    slow: the startup bench read 8.7, 10.3 and 9.4 us at tt, slow and fast with VC already out of
-    its loop. A start-up branch that pulled the gate down during the ramp ended early or
+    slow: with VC out of its loop the startup bench read 8.7, 10.3 and 9.4 us at tt, slow and
+    fast (`signoff sim`, schematic). A start-up branch that pulled the gate down during the ramp ended early or
     overshot, and the recovery from below took as long. Fix: the array has its own diode, 10
     units at 20 uA, drawn by an NMOS sink from NB, so its gm is twice that of a 10 uA diode; the
-    bench reads 5.5, 5.4 and 5.8 us.
+    bench reads 5.5, 5.4 and 5.8 us (schematic, CI run of commit dbfa604).
 
 82. **Full scale moved with supply and temperature through the copies.** The sink's drain is the
     gate itself, VDDA less VSG, which moves with VDDA: uncascoded it moved full scale by 4.5 %
@@ -663,3 +664,12 @@ schematic netlists, not a sign-off bench.
     reset. The settling gate still takes 6.6 uW on the ungated clock after vld is set. The flow
     times no path to the LAT port, since LAT's generated clock starts there, so its bound of half
     a period is not checked. The path reports put it 0.41 to 0.47 ns after CLK at slow.
+
+## The levels bench's windows
+
+93. **A trip beyond its bisection window.** In the CI run of commit 479c5bd the levels bench at
+    fast, mismatch sample 6, stopped: T15 lay beyond the window of its tap's DC value +- 20 mV.
+    Each T/H of the levels deck carries one slice, so its pedestal puts the trips below their
+    taps, by 3 mV at T1 and 13 mV at T15 at fast without mismatch, and that die's offset took
+    T15 further. Fix: each window is centred 8 mV below its tap; in the CI run of commit dbfa604
+    the same die's T15 reads 19.9 mV below its tap and every trip lies 0.6 to 19.9 mV below.
