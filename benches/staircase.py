@@ -53,7 +53,7 @@ def main():
               f"RVIN vin_s vin {bench.RS_OHM}",
               bench.core_instance(),
               bench.latch_nodesets(vddd, [(f"q{k}", f"xcore.qb{k}") for k in range(1, 16)])]
-    lines += bench.controller_lines(vddd)
+    lines += bench.controller_lines(vddd, s.dir)
     taps = " ".join(f"v(xcore.t{k})" for k in range(1, 16))
     qs = " ".join(f"v(q{k})" for k in range(1, 16))
     # reltol 1e-3 for this long run (the sign-off options' 1e-4 doubles its time): the codes rest

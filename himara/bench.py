@@ -2,6 +2,7 @@ import math
 import os
 import queue
 import re
+import shutil
 import subprocess
 import threading
 import time
@@ -99,15 +100,19 @@ def core_instance():
             "vdda 0 vddd 0 himara_core")
 
 
-def controller_lines(vddd):
+def controller_lines(vddd, folder):
     """The controller under d_cosim (Icarus), its clock from the core's input buffer (CLKO), its
     phases into the core's drivers, its outputs and inputs through bridges with 20 ps edges.
     d_cosim's vectors: the first node of a bracket is the most significant bit."""
     if not COSIM.is_file():
         raise FileNotFoundError(f"{COSIM}: run make rtl")
+    # ngspice lowers the case of sim_args, so the image is copied into the run's folder (ngspice's
+    # working folder) under a lower-case name: a clone under /tmp/tmp.AbC found no image
+    image = Path(folder) / COSIM.name
+    shutil.copyfile(COSIM, image)
     qs = " ".join(f"dq{k}" for k in range(15, 0, -1))
     return [
-        f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM}\"] delay=10p",
+        f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{image.name}\"] delay=10p",
         f"actrl [dclk_in drstn {qs}] [dtrk drst dlat deq dd3 dd2 dd1 dd0 ddclk] ctrl",
         f".model a2d adc_bridge(in_low={vddd / 2} in_high={vddd / 2} rise_delay=20p fall_delay=20p)",
         f".model d2a dac_bridge(out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=20p t_fall=20p)",

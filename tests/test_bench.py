@@ -116,3 +116,18 @@ def test_latch_nodesets_start_q_low():
     assert line == ".nodeset v(q1)=0 v(xcore.qb1)=1.08 v(q15)=0 v(xcore.qb15)=1.08"
     with pytest.raises(ValueError):
         bench.latch_nodesets(1.2, [])
+
+
+def test_controller_image_named_in_lower_case(tmp_path, monkeypatch):
+    image = tmp_path / "Build" / "himara_ctrl_cosim.vvp"
+    image.parent.mkdir()
+    image.write_text("image")
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    monkeypatch.setattr(bench, "COSIM", image)
+    model = bench.controller_lines(1.2, folder)[0]
+    assert 'sim_args=["himara_ctrl_cosim.vvp"]' in model
+    assert (folder / "himara_ctrl_cosim.vvp").read_text() == "image"
+    monkeypatch.setattr(bench, "COSIM", tmp_path / "none.vvp")
+    with pytest.raises(FileNotFoundError):
+        bench.controller_lines(1.2, folder)

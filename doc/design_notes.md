@@ -673,3 +673,12 @@ schematic netlists, not a sign-off bench.
     taps, by 3 mV at T1 and 13 mV at T15 at fast without mismatch, and that die's offset took
     T15 further. Fix: each window is centred 8 mV below its tap; in the CI run of commit dbfa604
     the same die's T15 reads 19.9 mV below its tap and every trip lies 0.6 to 19.9 mV below.
+
+## The controller's image in a clone's path
+
+94. **The staircase found no controller in a mixed-case clone.** In a clone under a folder that
+    mktemp named /tmp/tmp.HnT6k6Y4Qs, d_cosim looked for /tmp/tmp.hnt6k6y4qs/build/rtl/
+    himara_ctrl_cosim.vvp: ngspice lowers the case of sim_args. The run at slow failed on the
+    log's error line, and those at tt and fast waited without end. Fix: each deck copies the
+    image into its own run folder, where ngspice works, and names it there by its lower-case
+    file name alone.
