@@ -38,8 +38,10 @@ path.
 Every figure below comes from one `bash .ci/run` in a clean clone of commit dbfa604 on 2026-12-21
 (8 cores), unless the row names another run. A second clean-clone run, of commit 6648511, which
 adds the own row controller_power, read the same figures and ended SIGNOFF PASS on both
-configurations in 19.2 minutes and 123.7 CPU-minutes; the commits after it change documents
-only. Each row names its netlist. Extracted means the drawn comparator slice
+configurations in 19.2 minutes and 123.7 CPU-minutes. A third, of commit 1f38f61 in a clone under
+a mixed-case mktemp folder (design note 94), read the same figures again and ended SIGNOFF PASS on
+both configurations in 21.6 minutes and 133.5 CPU-minutes, beside the end of a stopped run; the
+commits after it change documents only. Each row names its netlist. Extracted means the drawn comparator slice
 (layout/himara_slice.tcl), extracted with its wiring capacitance and its fingers merged, at all 15
 positions of the core, of the levels deck, of the slice bench and as slice 15 of the lighter chain,
 with every other block as its schematic; the lighter chain's 14 stand-ins and the th bench's front
